@@ -1,0 +1,48 @@
+# scgain build and checks
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+SEQ := build/seq/seq.spice
+
+.PHONY: all seq check test signoff tables crossings clean
+
+# stage at typical, with its output
+all: $(SEQ)
+	$(SIGNOFF) sim signoff/scgain.toml amplify --corner tt
+
+# sequencer netlist from RTL, kit cells
+seq: $(SEQ)
+$(SEQ): rtl/seq.sv tools/synth_seq.ys tools/seq_spice.py
+	mkdir -p build/seq
+	TMPDIR=/tmp yosys -q -l build/seq/synth.log -s tools/synth_seq.ys
+	$(PYTHON) tools/seq_spice.py build/seq/seq.json $@
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(SEQ)
+	@status=0; for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# what CI runs
+check: $(SEQ) test signoff
+
+# device tables for sizing, outside CI
+tables:
+	$(PYTHON) tools/sizing.py doc/sizing
+
+# input common mode at vcm +- 0.1 V, ss_cold, outside CI
+crossings: $(SEQ)
+	mkdir -p build/crossings
+	for bench in amplify settle; do \
+	  $(SIGNOFF) sim signoff/scgain.toml $$bench --corner ss_cold --at vicmoff=0.1,-0.1 \
+	    | tee build/crossings/$$bench.log; \
+	done
+
+clean:
+	rm -rf build/seq build/signoff

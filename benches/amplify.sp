@@ -1,0 +1,24 @@
+* scgain amplify bench
+
+.include spice/scgain.spice
+.include spice/core.spice
+.include benches/fixture.sp
+.include benches/clock.sp
+.param code=8
+
+* two differential levels, the step at the start of phase 1 after sample 8
+.param vida=-0.09 vidb=0.09 tstep={tedge(8)+5n}
+Ven en 0 PWL(0 0 100n 0 102n {vdd})
+Vinp inpsrc 0 PWL(0 {vicm+vida/2} {tstep} {vicm+vida/2} {tstep+2n} {vicm+vidb/2})
+Vinn innsrc 0 PWL(0 {vicm-vida/2} {tstep} {vicm-vida/2} {tstep+2n} {vicm-vidb/2})
+
+.tran 0.5n {tedge(10)+20n}
+.save v(outp) v(outn) v(inp) v(inn) v(clk)
+
+* samples on the rising clk edge, as the ADC takes them
+.meas tran voa find v(outp,outn) when v(clk)={vdd/2} rise=8
+.meas tran via find v(inp,inn) when v(clk)={vdd/2} rise=8
+.meas tran vob find v(outp,outn) when v(clk)={vdd/2} rise=10
+.meas tran vib find v(inp,inn) when v(clk)={vdd/2} rise=10
+.meas tran gain param='(vob-voa)/(vib-via)'
+.end

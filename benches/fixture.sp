@@ -1,0 +1,31 @@
+* scgain stage fixture
+
+.param rsrc=1k cload=1p
+
+* input common mode, vicmoff moves it for the crossing runs
+.param vicmoff=0 vicm={vdd/2+vicmoff}
+
+* supply through its bond wire and pad resistance
+Vsup vsup 0 {vdd}
+Rsup vsup vdd 0.5
+Vgnd vss 0 0
+
+* hub clock driver through 100 Ohm
+Rclk clksrc clk 100
+
+* static trim pins
+Vt3 trim3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+Vt2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vt1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vt0 trim0 0 {vdd*(code-2*floor(code/2))}
+
+* sensor source impedance
+Rinp inpsrc inp {rsrc}
+Rinn innsrc inn {rsrc}
+
+* hub ADC input, a side
+Clp outp 0 {cload}
+Cln outn 0 {cload}
+Crdy rdy 0 20f
+
+XDUT vdd vss inp inn outp outn clk en trim3 trim2 trim1 trim0 rdy scgain

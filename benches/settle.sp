@@ -1,0 +1,54 @@
+* scgain settling bench
+
+.include spice/scgain.spice
+.include spice/core.spice
+.include benches/fixture.sp
+.param code=8
+
+* 1 MHz up to edge 7, then two cycles of length tlong; tlong=4u gives the reference
+.param tfirst=300n tclk=1u tlong=1u
+.func tedge(n) {tfirst+(n-1)*tclk}
+.param t7={tedge(7)} t8={t7+tlong} t9={t8+tlong}
+.csparam vhalf={vdd/2}
+.csparam tend={t9+20n}
+Vclk clksrc 0 PWL(0 0
++ {tedge(1)-0.5n} 0 {tedge(1)+0.5n} {vdd} {tedge(1)+tclk/2-0.5n} {vdd} {tedge(1)+tclk/2+0.5n} 0
++ {tedge(2)-0.5n} 0 {tedge(2)+0.5n} {vdd} {tedge(2)+tclk/2-0.5n} {vdd} {tedge(2)+tclk/2+0.5n} 0
++ {tedge(3)-0.5n} 0 {tedge(3)+0.5n} {vdd} {tedge(3)+tclk/2-0.5n} {vdd} {tedge(3)+tclk/2+0.5n} 0
++ {tedge(4)-0.5n} 0 {tedge(4)+0.5n} {vdd} {tedge(4)+tclk/2-0.5n} {vdd} {tedge(4)+tclk/2+0.5n} 0
++ {tedge(5)-0.5n} 0 {tedge(5)+0.5n} {vdd} {tedge(5)+tclk/2-0.5n} {vdd} {tedge(5)+tclk/2+0.5n} 0
++ {tedge(6)-0.5n} 0 {tedge(6)+0.5n} {vdd} {tedge(6)+tclk/2-0.5n} {vdd} {tedge(6)+tclk/2+0.5n} 0
++ {t7-0.5n} 0 {t7+0.5n} {vdd} {t7+tlong/2-0.5n} {vdd} {t7+tlong/2+0.5n} 0
++ {t8-0.5n} 0 {t8+0.5n} {vdd} {t8+tlong/2-0.5n} {vdd} {t8+tlong/2+0.5n} 0
++ {t9-0.5n} 0 {t9+0.5n} {vdd})
+
+* full-scale step at the start of phase 1 after sample 8
+.param vida=-0.1 vidb=0.1 tstep={t8+5n}
+Ven en 0 PWL(0 0 100n 0 102n {vdd})
+Vinp inpsrc 0 PWL(0 {vicm+vida/2} {tstep} {vicm+vida/2} {tstep+2n} {vicm+vidb/2})
+Vinn innsrc 0 PWL(0 {vicm-vida/2} {tstep} {vicm-vida/2} {tstep+2n} {vicm-vidb/2})
+
+.save v(outp) v(outn) v(clk)
+
+.control
+* run at 1 MHz, then with the last two cycles four times longer
+tran 0.5n $&tend
+meas tran steady find v(outp,outn) when v(clk)=$&vhalf rise=8
+meas tran step find v(outp,outn) when v(clk)=$&vhalf rise=9
+alterparam tlong=4u
+reset
+tran 0.5n $&tend
+meas tran steady find v(outp,outn) when v(clk)=$&vhalf rise=8
+meas tran step find v(outp,outn) when v(clk)=$&vhalf rise=9
+
+* error against the slow run, on the 0.8 V full scale
+let steady_error_pct = 100*(tran1.steady-tran2.steady)/0.8
+let step_error_pct = 100*(tran1.step-tran2.step)/0.8
+let settling_error_pct = abs(step_error_pct)
+if abs(steady_error_pct) > settling_error_pct
+  let settling_error_pct = abs(steady_error_pct)
+end
+print steady_error_pct step_error_pct
+print settling_error_pct
+.endc
+.end

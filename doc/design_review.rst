@@ -1,0 +1,91 @@
+Design review
+=============
+
+The plan was reviewed before design work and again after its first revision. The table keeps the fatal and
+serious findings with the fix that the design carries and the test or run that covers each. The cases of the
+second review of the plan follow it, numbered R1 to R4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 30 16
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Switch noise frozen on an isolated x island reached the input at 1.43 mV/fC, 136 to 143 uV at tt.
+     - fatal
+     - C1 and C2 stay on x in both phases, C3 and C4 drive the output in phase 1, so charge on x is weighted by
+       1/C1.
+     - noise bench (x-island term, .noise with the switches in place), input_noise row
+   * - 2
+     - A clock left running in power-down cost 20 to 30 nA a flip-flop at ff_hot.
+     - fatal
+     - clk is gated with en at the first gate of clkgen and en resets every flip-flop.
+     - powerdown bench with clk at 1 MHz, powerdown_current row at ff_hot
+   * - 3
+     - The settling budget left out switch RC, branch-limited slewing and the two-pole penalty.
+     - serious
+     - Switches sized to a tenth of the loop time constant from the switch-resistance table, 30 uA branches.
+     - settle row at every corner and at 0 and 85 C, loop rows, sizing tables
+   * - 4
+     - x followed the input common mode and left the pair 20 mV of headroom at ss_cold.
+     - serious
+     - Input-side outer plates tied between the sides, x restored to vcmi through C3 and C4 each phase 1.
+     - crossing runs at vcm + 0.1 V and vcm - 0.1 V, ss_cold (make crossings)
+   * - 5
+     - Offset sensitivity of 0.4 to 1.43 mV/fC gave 1 to 7 mV at 3 sigma.
+     - serious
+     - Small NMOS switches at x, the C4 switch half the width of the C3 one.
+     - input_offset row, 16 samples
+   * - 6
+     - The wake-up row did not say when it reads the output, and rdy rose only at 10 us.
+     - serious
+     - The last end-of-phase-2 sample completed by en + 10 us is read, for two timings of en, and rdy must be
+       high then.
+     - wakeup row
+   * - 7
+     - An input step late in phase 1 corrupted that sample.
+     - serious
+     - The input may change only in the first 30 ns of phase 1, and the settle bench steps 5 ns into phase 1
+       through the source impedance.
+     - settle row
+   * - 8
+     - About 130 transients of 60 s each did not fit 30 minutes on 8 cores.
+     - serious
+     - Each check applies both input levels in one transient; bench CPU times are recorded.
+     - doc/verification.md
+   * - 11
+     - With every outer plate tied between the sides, x had no common-mode reference after wake-up.
+     - fatal
+     - C2 and C4 outer plates go to vcm, and x, t and the C2 outer plates are parked while run is low.
+     - wakeup row at every corner, operating point with en low (powerdown bench)
+   * - 12
+     - With floating ties x followed the input common mode at 0.78 V/V.
+     - serious
+     - The fix of 11.
+     - crossing runs at vcm + 0.1 V and vcm - 0.1 V
+   * - R1
+     - After a long power-down the floating C3 outer plates could leave x far from vcmi at the first phase 1.
+     - serious
+     - While run is low, x is held at vcmi, the C2 outer plates at vcm and the C3 outer plates on the inputs.
+     - wakeup bench with the C3 outer plates preset to opposite rails
+   * - R2
+     - A settle bench that takes its reference from later cycles subtracts errors that recur every cycle.
+     - serious
+     - The reference is the same circuit and input with the last two cycles four times longer, compared with the
+       first sample after the step and with a steady full-scale sample.
+     - settle row
+   * - R3
+     - A power-gated fallback with the phase lines decaying to 0 V would short the inputs through the PMOS
+       switches.
+     - serious
+     - The fallback is not built, since clkgen stays powered and holds phase 2 with the tie switches open.
+     - input current at 0.2 V differential in the powerdown bench
+   * - R4
+     - No clk edge was assigned to the phases, so the ADC might sample the prediction.
+     - serious
+     - clk high is phase 1, the ADC samples on the rising clk edge, and p2 falls after that edge.
+     - every bench samples on the rising edge of the clk pin and steps its input from it

@@ -1,0 +1,1 @@
+"""scgain measurement, trim and model code."""

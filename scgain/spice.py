@@ -1,0 +1,102 @@
+"""ngspice runs for the command benches, built from the sign-off header and netlist."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+OPTIONS = ".options method=gear reltol=1e-4"
+MEASURE = re.compile(r"^\s*([A-Za-z_][\w.#:]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that did not give its figures."""
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def header(vdd=None, temp=None):
+    """The sign-off header, with the supply and temperature replaced where asked."""
+    lines = Path(environment("SIGNOFF_HEADER")).read_text().splitlines()
+    out = []
+    seen = {"vdd": False, "temp": False}
+    for line in lines:
+        if vdd is not None and re.match(r"^\s*\.param\s+vdd\s*=", line, re.I):
+            line, seen["vdd"] = f".param vdd={vdd}", True
+        elif temp is not None and re.match(r"^\s*\.temp\b", line, re.I):
+            line, seen["temp"] = f".temp {temp}", True
+        out.append(line)
+    for key, wanted in (("vdd", vdd), ("temp", temp)):
+        if wanted is not None and not seen[key]:
+            raise SimulationError(f"the sign-off header has no {key} line to replace")
+    return "\n".join(out) + "\n"
+
+
+def write_init(folder):
+    pdk = Path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1"]
+    lines += [f"osdi {pdk / name}" for name in OSDI]
+    lines.append(f"setcs sourcepath = ( $sourcepath {ROOT} )")
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def deck_body(path, replace=None):
+    """A project deck without its title, with parameter lines replaced."""
+    lines = (ROOT / path).read_text().splitlines()[1:]
+    for name, value in (replace or {}).items():
+        pattern = re.compile(rf"^(\s*\.param\s+.*\b{name}\s*=\s*)([^\s]+)(.*)$")
+        for i, line in enumerate(lines):
+            match = pattern.match(line)
+            if match:
+                lines[i] = f"{match.group(1)}{value}{match.group(3)}"
+                break
+        else:
+            raise SimulationError(f"{path} has no parameter {name}")
+    return "\n".join(lines) + "\n"
+
+
+def run(name, body, vdd=None, temp=None, stdcells=True):
+    """Run one deck in the bench folder and return its measured figures."""
+    folder = Path(environment("SIGNOFF_DIR"))
+    write_init(folder)
+    parts = [f"* {name}", header(vdd, temp), OPTIONS, f".include {environment('SIGNOFF_NETLIST')}"]
+    if stdcells:
+        parts.append(f".include {Path(environment('PDK_ROOT')) / STDCELLS}")
+    parts.append(body)
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(parts))
+    log = folder / f"{name}.log"
+    print(f"running {name}", flush=True)
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT, timeout=1800)
+    text = log.read_text(errors="replace")
+    return parse(text, result.returncode, log)
+
+
+def parse(text, returncode=0, where="ngspice"):
+    """Measured figures of an ngspice log; a failed measure or an error is fatal."""
+    if returncode != 0:
+        raise SimulationError(f"{where}: ngspice exited with {returncode}")
+    for line in text.splitlines():
+        low = line.lower()
+        if "failed" in low and ("meas" in low or "measure" in low):
+            raise SimulationError(f"{where}: {line.strip()}")
+        if low.startswith("error") or "fatal" in low:
+            raise SimulationError(f"{where}: {line.strip()}")
+    figures = {}
+    for line in text.splitlines():
+        match = MEASURE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    if not figures:
+        raise SimulationError(f"{where}: no figures in the output")
+    return figures
