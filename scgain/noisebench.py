@@ -10,8 +10,8 @@ from scgain import spice
 BOLTZMANN = 1.380649e-23
 CMIM_AREA = 1.5e-3
 CMIM_EDGE = 40e-12
-# x wiring and pair gates, from the schematic estimate
-CX = 0.12e-12
+# pair input capacitance from the OTA bench, and the x wiring estimate
+CX = 0.65e-12 + 0.02e-12
 OTA_GROUPS = ("xota.", "xbias.")
 LOW, HIGH = "10k", "10g"
 
@@ -82,17 +82,20 @@ print all
 
 def contributions(figures):
     """Integrated output noise of the OTA and bias, and of everything else in the stage."""
+    prefix = "onoise_total_"
+    names = [name for name in figures if name.startswith(prefix)]
+    # each device prints its total, then its components under the total's name and a suffix
+    totals = [name for name in names
+              if not any(name != other and name.startswith(other + "_") for other in names)]
     ota = other = 0.0
-    for name, value in figures.items():
-        if not name.startswith("onoise_") or name == "onoise_total":
-            continue
-        device = name[len("onoise_"):]
-        if device.startswith(("rinp", "rinn")):
+    for name in totals:
+        kind, _, device = name[len(prefix):].partition(".")
+        if not device or device.startswith(("rinp", "rinn")):
             continue
         if device.startswith(OTA_GROUPS):
-            ota += value ** 2
+            ota += figures[name] ** 2
         else:
-            other += value ** 2
+            other += figures[name] ** 2
     if "onoise_total" not in figures or ota == 0.0:
         raise spice.SimulationError("the noise run gave no device contributions")
     return math.sqrt(ota), math.sqrt(other)

@@ -2,7 +2,7 @@
 
 * estimated wiring before the core is drawn; remove the XW line once it is extracted
 .subckt corewires xp xn tp tn outp outn vss
-* x: pair gates, six switch drains and the C1/C2 top plates
+* x: wiring to the pair gates, six switch drains and the C1/C2 top plates
 CXP xp vss 20f
 CXN xn vss 20f
 * t: Cser and the trim units beside it

@@ -52,11 +52,10 @@ def test_capacitance_missing_cell(tmp_path):
 
 
 def test_contributions_split_ota_from_switches():
-    figures = {"onoise_total": 5.0, "onoise_xota.xm1": 3.0, "onoise_xbias.xm2": 4.0,
-               "onoise_xnet.xsp.xs1i.xn": 12.0, "onoise_rinp": 100.0}
+    figures = spice.parse((CASES / "ngspice_noise.log").read_text())
     ota, other = noisebench.contributions(figures)
-    assert ota == pytest.approx(5.0)
-    assert other == pytest.approx(12.0)
+    assert ota == pytest.approx(5.0e-6)
+    assert other == pytest.approx(12.0e-6)
 
 
 def test_contributions_without_devices_fail():
