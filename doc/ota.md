@@ -51,11 +51,7 @@ The NMOS intrinsic gain of the kit is low (gm/gds of 25 to 40 even at L 2u to 4u
 
 ## Sizing tables
 
-You can regenerate the device tables with `make -f build/ota/Makefile.fragment tables` or directly:
-
-```
-python3 build/ota/tools/sizing.py
-```
+You can regenerate the device tables with `make tables`, which runs `tools/sizing.py`.
 
 The script sweeps sg13_lv_nmos and sg13_lv_pmos at L of 0.13, 0.5, 1 and 2 um against VGS at |VDS| = 0.3 V (tt, 27 C) and writes gm/ID, ID/W, gm/gds and gm/(2 pi Cgg) to `doc/sizing/<type>_L<length>u.csv`. It also writes the on-resistance of 1 um wide NMOS, PMOS and transmission-gate switches (L 0.13 um) against the signal voltage at ss_cold and tt to `doc/sizing/switch_ron_<corner>.csv`, scaled as ohm times um. The plots are `gm_id.png`, `gain.png` and `switch_ron.png`. A run takes a few seconds.
 
@@ -63,11 +59,11 @@ Note that a transmission gate at ss_cold is weakest near mid-rail, at about 77 k
 
 ## Testbench
 
-The corner testbench writes ngspice decks to `build/ota/run/bench/`, runs at most two at a time and prints one summary line per corner:
+The corner testbench writes ngspice decks to `build/ota_bench/`, runs at most two at a time and prints one summary line per corner:
 
 ```
-python3 build/ota/benches/ota_bench.py            # all corners, writes doc/results.md
-python3 build/ota/benches/ota_bench.py ss_cold    # one corner, summary only
+python3 benches/blocks/ota_bench.py            # all corners, writes build/ota_bench/results.md
+python3 benches/blocks/ota_bench.py ss_cold    # one corner, summary only
 ```
 
 | corner | models | VDD | temperature |
@@ -89,7 +85,7 @@ The testbench contains these checks:
 
 ## Results
 
-These values come from the schematic testbench.
+These values come from the schematic, in a run of `benches/blocks/ota_bench.py` on all three corners.
 
 | quantity | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -113,7 +109,7 @@ These values come from the schematic testbench.
 | fold node (V) | 0.233 | 0.228 | 0.242 |
 | cmfb - nbias (mV) | 1.2 | 0.5 | 0.1 |
 
-The per-device operating points are in `doc/results.md` after a full run.
+The per-device operating points are in `build/ota_bench/results.md` after a full run.
 
 ## Limitations
 
