@@ -12,7 +12,7 @@ Ven en 0 PWL(0 0 100n 0 102n {vdd})
 Vinp inpsrc 0 PWL(0 {vicm+vida/2} {tstep} {vicm+vida/2} {tstep+2n} {vicm+vidb/2})
 Vinn innsrc 0 PWL(0 {vicm-vida/2} {tstep} {vicm-vida/2} {tstep+2n} {vicm-vidb/2})
 
-.tran 0.5n {tedge(10)+20n}
+.tran 10n {tedge(10)+20n}
 .save v(outp) v(outn) v(inp) v(inn) v(clk)
 
 * samples on the rising clk edge, as the ADC takes them

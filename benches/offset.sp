@@ -11,7 +11,7 @@ Ven en 0 PWL(0 0 100n 0 102n {vdd})
 Vinp inpsrc 0 {vicm}
 Vinn innsrc 0 {vicm}
 
-.tran 0.5n {tedge(8)+20n}
+.tran 10n {tedge(8)+20n}
 .save v(outp) v(outn) v(clk)
 
 * input-referred at the nominal gain

@@ -11,7 +11,7 @@ Ven en 0 PWL(0 0 100n 0 102n {vdd})
 Vinp inpsrc 0 PULSE({vicm-0.05} {vicm+0.05} {tfirst+5n} 2n 2n {tclk-2n} {2*tclk})
 Vinn innsrc 0 PULSE({vicm+0.05} {vicm-0.05} {tfirst+5n} 2n 2n {tclk-2n} {2*tclk})
 
-.tran 0.5n {tedge(11)}
+.tran 10n {tedge(11)}
 .save v(clk) i(vsup)
 
 * two whole cycles after rdy

@@ -11,7 +11,7 @@ Ven en 0 0
 Vinp inpsrc 0 {vicm+0.1}
 Vinn innsrc 0 {vicm-0.1}
 
-.tran 1n {tedge(6)}
+.tran 10n {tedge(6)}
 .save v(clk) i(vsup) i(vinp) i(vinn)
 
 * over whole clock cycles, after the start

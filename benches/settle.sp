@@ -32,12 +32,12 @@ Vinn innsrc 0 PWL(0 {vicm-vida/2} {tstep} {vicm-vida/2} {tstep+2n} {vicm-vidb/2}
 
 .control
 * run at 1 MHz, then with the last two cycles four times longer
-tran 0.5n $&tend
+tran 10n $&tend
 meas tran steady find v(outp,outn) when v(clk)=$&vhalf rise=8
 meas tran step find v(outp,outn) when v(clk)=$&vhalf rise=9
 alterparam tlong=4u
 reset
-tran 0.5n $&tend
+tran 10n $&tend
 meas tran steady find v(outp,outn) when v(clk)=$&vhalf rise=8
 meas tran step find v(outp,outn) when v(clk)=$&vhalf rise=9
 

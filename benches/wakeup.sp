@@ -20,7 +20,7 @@ Vinn innsrc 0 {vicm-0.045}
 
 .control
 * en 200 ns before a rising edge: the last sample by en + 10 us is edge 10
-tran 0.5n 13.32u
+tran 10n 13.32u
 meas tran early find v(outp,outn) when v(clk)=$&vhalf rise=10
 meas tran early_rdy find v(rdy) when v(clk)=$&vhalf rise=10
 meas tran settled find v(outp,outn) when v(clk)=$&vhalf rise=13
@@ -29,7 +29,7 @@ meas tran settled find v(outp,outn) when v(clk)=$&vhalf rise=13
 alterparam ten=600n
 alterparam c3high=0
 reset
-tran 0.5n 14.32u
+tran 10n 14.32u
 meas tran late find v(outp,outn) when v(clk)=$&vhalf rise=11
 meas tran late_rdy find v(rdy) when v(clk)=$&vhalf rise=11
 meas tran settled find v(outp,outn) when v(clk)=$&vhalf rise=14
