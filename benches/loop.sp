@@ -10,7 +10,7 @@ let index = 0
 foreach phase 1 0
   foreach mode -1 1
     alterparam ph1=$phase
-    alterparam sgn=$mode
+    alterparam side=$mode
     alterparam vinj=1
     alterparam iinj=0
     reset

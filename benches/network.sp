@@ -41,17 +41,17 @@ Clp outp 0 1p
 Cln outn 0 1p
 
 * loop break at the OTA outputs, both at 0 V for DC
-.param vinj=0 iinj=0 sgn=-1
+.param vinj=0 iinj=0 side=-1
 Vip outp otap dc 0 ac {vinj}
-Vin outn otan dc 0 ac {vinj*sgn}
+Vin outn otan dc 0 ac {vinj*side}
 Iip 0 outp dc 0 ac {iinj}
-Iin 0 outn dc 0 ac {iinj*sgn}
+Iin 0 outn dc 0 ac {iinj*side}
 
-* Bench-only DC servos, noiseless and open above 1 kHz: they set the x charge
+* Bench-only DC servos, noiseless and open above 150 kHz: they set the x charge
 * and the CMFB charge that the clocked circuit would hold, so the operating point exists.
 Eshp shp 0 vol='v(outp)-v(vcm)+v(vcmi)'
 Eshn shn 0 vol='v(outn)-v(vcm)+v(vcmi)'
-Rsp shp xp 1G noisy=0
-Rsn shn xn 1G noisy=0
+Rsp shp xp 2meg noisy=0
+Rsn shn xn 2meg noisy=0
 Ecm cmset 0 vol='v(nbias)+(v(outp)+v(outn))/2-v(vcm)'
-Rcm cmset cmfb 1G noisy=0
+Rcm cmset cmfb 2meg noisy=0

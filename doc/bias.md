@@ -37,7 +37,7 @@ With en low the divider is open at the top, vcm and vcmi are pulled to 0 V, nbia
 
 ## Results
 
-These results come from the schematic testbenches in `benches/`. The unit currents are read through an NU and a PU with NU and PU cascodes biased by the block. The bias current is the vdd current without the divider.
+These results come from schematic runs of the block testbenches at each corner while the block was designed, of which `benches/startup.sp` is kept. The unit currents are read through an NU and a PU with NU and PU cascodes biased by the block. The bias current is the vdd current without the divider.
 
 | Corner | MOS, R, C | vdd (V) | T (C) | Start-up (us) | NU (uA) | PU (uA) | vcm (V) | vcmi (V) | NU drain (V) | PU drain to vdd (V) | Bias (uA) | Divider (uA) | Power-down (nA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
