@@ -5,6 +5,9 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+from scipy.integrate import trapezoid
+
 from scgain import spice
 
 BOLTZMANN = 1.380649e-23
@@ -13,7 +16,10 @@ CMIM_EDGE = 40e-12
 # pair input capacitance from the OTA bench, and the x wiring estimate
 CX = 0.65e-12 + 0.02e-12
 OTA_GROUPS = ("xota.", "xbias.")
-LOW, HIGH = "10k", "10g"
+SWITCH_GROUPS = ("xnet.", "xcmfb.")
+# Above 1 GHz the pair's induced gate noise keeps rising in the model, beyond the bandwidth of any
+# node of the stage, so the integral stops there.
+LOW, HIGH = "10k", "1g"
 
 
 def subcircuits(text):
@@ -68,37 +74,56 @@ def network_caps(netlist):
     return caps
 
 
-def noise_deck(phase, output):
+def noise_deck(phase, output, raw):
     body = spice.deck_body("benches/network.sp", {"ph1": phase})
     return (".include spice/core.spice\n" + body + f"""
+* reference source for the noise analysis only; the output noise is what is used
+Vnoiseref noiseref 0 dc 0 ac 1
+Rnoiseref noiseref 0 1k noisy=0
+
+* every node a DC path, for the tie nodes that float while a phase is held
+.options rshunt=1e12
+
 .control
-noise v({output}) vinp dec 20 {LOW} {HIGH} 1
-setplot noise2
-print all
+noise v({output}) vnoiseref dec 20 {LOW} {HIGH} 1
+setplot noise1
+set filetype=ascii
+write {raw}
+echo noise_written = 1
 .endc
 .end
 """)
 
 
-def contributions(figures):
-    """Integrated output noise of the OTA and bias, and of everything else in the stage."""
-    prefix = "onoise_total_"
-    names = [name for name in figures if name.startswith(prefix)]
-    # each device prints its total, then its components under the total's name and a suffix
-    totals = [name for name in names
-              if not any(name != other and name.startswith(other + "_") for other in names)]
-    ota = other = 0.0
-    for name in totals:
-        kind, _, device = name[len(prefix):].partition(".")
-        if not device or device.startswith(("rinp", "rinn")):
-            continue
-        if device.startswith(OTA_GROUPS):
-            ota += figures[name] ** 2
-        else:
-            other += figures[name] ** 2
-    if "onoise_total" not in figures or ota == 0.0:
-        raise spice.SimulationError("the noise run gave no device contributions")
-    return math.sqrt(ota), math.sqrt(other)
+def device_spectra(vectors):
+    """Output noise density of each device, without its components."""
+    names = [n for n in vectors if n.startswith("onoise_") and n != "onoise_spectrum"]
+    return {n[len("onoise_"):]: vectors[n] for n in names
+            if not any(n != other and n.startswith(other + "_") for other in names)}
+
+
+def integrated(vectors, groups):
+    """RMS noise of the devices whose path starts with one of groups, and the total."""
+    frequency = vectors.get("frequency")
+    total = vectors.get("onoise_spectrum")
+    if frequency is None or total is None:
+        raise spice.SimulationError("the noise run has no frequency or total spectrum")
+    spectra = device_spectra(vectors)
+    power = sum((d ** 2 for name, d in spectra.items()
+                 if name.partition(".")[2].startswith(groups)), np.zeros_like(frequency))
+    summed = sum((d ** 2 for d in spectra.values()), np.zeros_like(frequency))
+    if not np.allclose(summed, total ** 2, rtol=0.02, atol=0):
+        raise spice.SimulationError("the device spectra do not add up to the total")
+    if not power.any():
+        raise spice.SimulationError(f"no device of {groups} in the noise run")
+    return (math.sqrt(trapezoid(power, frequency)),
+            math.sqrt(trapezoid(total ** 2, frequency)))
+
+
+def run_noise(name, phase, output):
+    raw = f"{name}.raw"
+    spice.run(name, noise_deck(phase, output, raw), stdcells=False)
+    return spice.read_raw(Path(spice.environment("SIGNOFF_DIR")) / raw)
 
 
 def main():
@@ -111,10 +136,12 @@ def main():
     # charge frozen on x when C3 and C4 leave, both sides
     frozen = math.sqrt(2 * BOLTZMANN * temp / (c1 + c2 + c3 + c4 + CX)) * x_weight
 
-    # OTA noise held on x in phase 1, and at the output at the end of phase 2
-    ota_x, _ = contributions(spice.run("noise_phase1", noise_deck(1, "xp,xn"), stdcells=False))
-    ota_out, switches_out = contributions(spice.run("noise_phase2", noise_deck(0, "outp,outn"),
-                                                    stdcells=False))
+    # OTA noise held on x in phase 1, OTA and switches at the output at the end of phase 2
+    phase1 = run_noise("noise_phase1", 1, "xp,xn")
+    phase2 = run_noise("noise_phase2", 0, "outp,outn")
+    ota_x, _ = integrated(phase1, OTA_GROUPS)
+    ota_out, _ = integrated(phase2, OTA_GROUPS)
+    switches_out, _ = integrated(phase2, SWITCH_GROUPS)
     terms = {
         "charge frozen on x": frozen,
         "OTA at x, phase 1": ota_x * x_weight,

@@ -2,13 +2,14 @@
 
 import os
 import re
+
+import numpy as np
 import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-OPTIONS = ".options method=gear reltol=1e-4"
 MEASURE = re.compile(r"^\s*([A-Za-z_][\w.#:]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
@@ -67,7 +68,7 @@ def run(name, body, vdd=None, temp=None, stdcells=True):
     """Run one deck in the bench folder and return its measured figures."""
     folder = Path(environment("SIGNOFF_DIR"))
     write_init(folder)
-    parts = [f"* {name}", header(vdd, temp), OPTIONS, f".include {environment('SIGNOFF_NETLIST')}"]
+    parts = [f"* {name}", header(vdd, temp), f".include {environment('SIGNOFF_NETLIST')}"]
     if stdcells:
         parts.append(f".include {Path(environment('PDK_ROOT')) / STDCELLS}")
     parts.append(body)
@@ -100,3 +101,25 @@ def parse(text, returncode=0, where="ngspice"):
     if not figures:
         raise SimulationError(f"{where}: no figures in the output")
     return figures
+
+
+def read_raw(path):
+    """Vectors of an ASCII ngspice rawfile, by name; the first is the scale."""
+    lines = Path(path).read_text().splitlines()
+    try:
+        count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        points = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
+        names = [lines[lines.index("Variables:") + 1 + k].split()[1] for k in range(count)]
+        tokens = " ".join(lines[lines.index("Values:") + 1:]).split()
+    except (StopIteration, ValueError, IndexError):
+        raise SimulationError(f"{path}: not an ASCII rawfile") from None
+    if len(tokens) != points * (count + 1):
+        raise SimulationError(f"{path}: {len(tokens)} values for {points} points of {count} vectors")
+    try:
+        table = np.array(tokens, dtype=float).reshape(points, count + 1)[:, 1:]
+    except ValueError:
+        raise SimulationError(f"{path}: a value is not a number") from None
+    vectors = {}
+    for k, name in enumerate(names):
+        vectors.setdefault(name, table[:, k])
+    return vectors

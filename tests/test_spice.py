@@ -51,13 +51,45 @@ def test_capacitance_missing_cell(tmp_path):
         noisebench.network_caps(broken)
 
 
-def test_contributions_split_ota_from_switches():
-    figures = spice.parse((CASES / "ngspice_noise.log").read_text())
-    ota, other = noisebench.contributions(figures)
-    assert ota == pytest.approx(5.0e-6)
-    assert other == pytest.approx(12.0e-6)
+def test_read_raw_known_vectors():
+    vectors = spice.read_raw(CASES / "noise.raw")
+    assert vectors["frequency"][-1] == pytest.approx(1e6)
+    assert vectors["onoise_spectrum"][0] == pytest.approx(5e-9)
 
 
-def test_contributions_without_devices_fail():
+def test_read_raw_truncated_fails(tmp_path):
+    text = (CASES / "noise.raw").read_text().splitlines()
+    broken = tmp_path / "broken.raw"
+    broken.write_text("\n".join(text[:-2]) + "\n")
     with pytest.raises(spice.SimulationError):
-        noisebench.contributions({"onoise_total": 1e-5})
+        spice.read_raw(broken)
+
+
+def test_read_raw_not_a_rawfile(tmp_path):
+    broken = tmp_path / "broken.raw"
+    broken.write_text("gain = 4.0\n")
+    with pytest.raises(spice.SimulationError):
+        spice.read_raw(broken)
+
+
+def test_integrated_splits_groups():
+    vectors = spice.read_raw(CASES / "noise.raw")
+    band = (1e6 - 1e4) ** 0.5
+    ota, total = noisebench.integrated(vectors, noisebench.OTA_GROUPS)
+    switches, _ = noisebench.integrated(vectors, noisebench.SWITCH_GROUPS)
+    assert ota == pytest.approx(3e-9 * band)
+    assert switches == pytest.approx(4e-9 * band)
+    assert total == pytest.approx(5e-9 * band)
+
+
+def test_integrated_inconsistent_total_fails():
+    vectors = spice.read_raw(CASES / "noise.raw")
+    vectors["onoise_spectrum"] = vectors["onoise_spectrum"] * 2
+    with pytest.raises(spice.SimulationError):
+        noisebench.integrated(vectors, noisebench.OTA_GROUPS)
+
+
+def test_integrated_missing_group_fails():
+    vectors = spice.read_raw(CASES / "noise.raw")
+    with pytest.raises(spice.SimulationError):
+        noisebench.integrated(vectors, ("xclk.",))
