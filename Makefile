@@ -13,9 +13,8 @@ all: $(SEQ)
 
 # sequencer netlist from RTL, kit cells
 seq: $(SEQ)
-$(SEQ): rtl/seq.sv tools/synth_seq.ys tools/seq_spice.py
-	mkdir -p build/seq
-	TMPDIR=/tmp yosys -q -l build/seq/synth.log -s tools/synth_seq.ys
+$(SEQ): rtl/seq.sv tools/synth_seq.sh tools/seq_spice.py
+	sh tools/synth_seq.sh rtl/seq.sv build/seq
 	$(PYTHON) tools/seq_spice.py build/seq/seq.json $@
 
 test:
@@ -32,9 +31,10 @@ signoff: $(SEQ)
 # what CI runs
 check: $(SEQ) test signoff
 
-# device tables for sizing, outside CI
+# device and delay tables for sizing, outside CI
 tables:
-	$(PYTHON) tools/sizing.py doc/sizing
+	$(PYTHON) tools/sizing.py
+	$(PYTHON) tools/delay_table.py
 
 # input common mode at vcm +- 0.1 V, ss_cold, outside CI
 crossings: $(SEQ)

@@ -16,9 +16,9 @@ Vinn innsrc 0 PWL(0 {vicm-vida/2} {tstep} {vicm-vida/2} {tstep+2n} {vicm-vidb/2}
 .save v(outp) v(outn) v(inp) v(inn) v(clk)
 
 * samples on the rising clk edge, as the ADC takes them
-.meas tran voa find v(outp,outn) when v(clk)={vdd/2} rise=8
-.meas tran via find v(inp,inn) when v(clk)={vdd/2} rise=8
-.meas tran vob find v(outp,outn) when v(clk)={vdd/2} rise=10
-.meas tran vib find v(inp,inn) when v(clk)={vdd/2} rise=10
+.meas tran voa find par('v(outp)-v(outn)') when v(clk)={vdd/2} rise=8
+.meas tran via find par('v(inp)-v(inn)') when v(clk)={vdd/2} rise=8
+.meas tran vob find par('v(outp)-v(outn)') when v(clk)={vdd/2} rise=10
+.meas tran vib find par('v(inp)-v(inn)') when v(clk)={vdd/2} rise=10
 .meas tran gain param='(vob-voa)/(vib-via)'
 .end

@@ -15,6 +15,6 @@ Vinn innsrc 0 {vicm}
 .save v(outp) v(outn) v(clk)
 
 * input-referred at the nominal gain
-.meas tran vo find v(outp,outn) when v(clk)={vdd/2} rise=8
+.meas tran vo find par('v(outp)-v(outn)') when v(clk)={vdd/2} rise=8
 .meas tran offset_mv param='vo/4*1000'
 .end

@@ -78,7 +78,8 @@ XS1I in c1 p2 p2b vdd vss captg w=40u
 * C2 feedback, 0.625 pF
 XC2 x c2 capgroup
 * 3.9 kOhm, RC 2.4 ns against 30 ns in phase 2
-XS2O c2 out p2 p2b vdd vss captg w=20u
+* Open while parked, so the OTA never drives vcm through the park switch.
+XS2O c2 out p2t p2tb vdd vss captg w=20u
 * phase-1 reset of C2 at vcm
 XS2V c2 vcm p1 p1b vdd vss captg w=20u
 * park hold, static

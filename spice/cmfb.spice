@@ -20,7 +20,7 @@ XSRT top vcm fill fillb vdd vss cmfbtg
 XSRB bottom nbias fill fillb vdd vss cmfbtg
 .ends cmfbcell
 
-.subckt cmfb vdd vss outp outn vcm nbias cmfb p1 p1b p2 p2b park parkb
+.subckt cmfb vdd vss outp outn vcm nbias cmfb p1 p1b p2 p2b enb
 
 * sense caps, 100 fF a side
 XCCP1 outp cmfb cmfbunit
@@ -38,6 +38,9 @@ XAN outn cmfb vcm nbias p2 p2b p1 p1b vdd vss cmfbcell
 XBP outp cmfb vcm nbias p1 p1b p2 p2b vdd vss cmfbcell
 XBN outn cmfb vcm nbias p1 p1b p2 p2b vdd vss cmfbcell
 
-* park: the outputs sit at vcm, so this sets the sense caps to their working charge
-XSPK cmfb nbias park parkb vdd vss cmfbtg
+* power-down: outputs and cmfb at 0 V, so the sense caps wake up empty
+* and the loop starts with the outputs near nbias
+XSPK cmfb enb nbias vss sg13_lv_nmos w=0.5u l=0.13u
+XSOP outp enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+XSON outn enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends cmfb

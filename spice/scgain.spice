@@ -7,4 +7,14 @@ XCLK vdd vss clk en run clkg p1 p1b p1e p1eb p2 p2b p1i p1ib p2t p2tb park parkb
 XSEQ vdd vss clkg en run rdy seq
 XCORE vdd vss inp inn outp outn vcm vcmi nbias pbias ncas pcas p1 p1b p1e p1eb p2 p2b
 + p1i p1ib p2t p2tb park parkb enb trim3 trim2 trim1 trim0 core
+
+* supply decoupling, 7.5 pF of MIM
+XDEC1 vdd vss cap_cmim w=25u l=25u
+XDEC2 vdd vss cap_cmim w=25u l=25u
+XDEC3 vdd vss cap_cmim w=25u l=25u
+XDEC4 vdd vss cap_cmim w=25u l=25u
+XDEC5 vdd vss cap_cmim w=25u l=25u
+XDEC6 vdd vss cap_cmim w=25u l=25u
+XDEC7 vdd vss cap_cmim w=25u l=25u
+XDEC8 vdd vss cap_cmim w=25u l=25u
 .ends scgain
