@@ -10,9 +10,9 @@ Vsup vsup 0 {vdd}
 Rsup vsup vdd 0.5
 Vgnd vss 0 0
 
-* hub clock driver through 100 Ohm, with the pin and its wire
+* hub clock driver through 100 Ohm, with its line and the pin
 Rclk clksrc clk 100
-Cclk clk 0 50f
+Cclk clk 0 300f
 
 * static trim pins
 Vt3 trim3 0 {vdd*(floor(code/8)-2*floor(code/16))}

@@ -33,13 +33,15 @@ Vinn innsrc 0 PWL(0 {vicm-vida/2} {tstep} {vicm-vida/2} {tstep+2n} {vicm-vidb/2}
 .control
 * run at 1 MHz, then with the last two cycles four times longer
 tran 10n $&tend
-meas tran steady find par('v(outp)-v(outn)') when v(clk)=$&vhalf rise=8
-meas tran step find par('v(outp)-v(outn)') when v(clk)=$&vhalf rise=9
+let vd = v(outp)-v(outn)
+meas tran steady find vd when v(clk)=$&vhalf rise=8
+meas tran step find vd when v(clk)=$&vhalf rise=9
 alterparam tlong=4u
 reset
 tran 10n $&tend
-meas tran steady find par('v(outp)-v(outn)') when v(clk)=$&vhalf rise=8
-meas tran step find par('v(outp)-v(outn)') when v(clk)=$&vhalf rise=9
+let vd = v(outp)-v(outn)
+meas tran steady find vd when v(clk)=$&vhalf rise=8
+meas tran step find vd when v(clk)=$&vhalf rise=9
 
 * error against the slow run, on the 0.8 V full scale
 let steady_error_pct = 100*(tran1.steady-tran2.steady)/0.8

@@ -21,18 +21,20 @@ Vinn innsrc 0 {vicm-0.045}
 .control
 * en 200 ns before a rising edge: the last sample by en + 10 us is edge 10
 tran 10n 13.32u
-meas tran early find par('v(outp)-v(outn)') when v(clk)=$&vhalf rise=10
+let vd = v(outp)-v(outn)
+meas tran early find vd when v(clk)=$&vhalf rise=10
 meas tran early_rdy find v(rdy) when v(clk)=$&vhalf rise=10
-meas tran settled find par('v(outp)-v(outn)') when v(clk)=$&vhalf rise=13
+meas tran settled find vd when v(clk)=$&vhalf rise=13
 
 * en 300 ns after a rising edge, plates swapped: the sample is edge 11
 alterparam ten=600n
 alterparam c3high=0
 reset
 tran 10n 14.32u
-meas tran late find par('v(outp)-v(outn)') when v(clk)=$&vhalf rise=11
+let vd = v(outp)-v(outn)
+meas tran late find vd when v(clk)=$&vhalf rise=11
 meas tran late_rdy find v(rdy) when v(clk)=$&vhalf rise=11
-meas tran settled find par('v(outp)-v(outn)') when v(clk)=$&vhalf rise=14
+meas tran settled find vd when v(clk)=$&vhalf rise=14
 
 * worst of both, forced to 100 % where rdy is still low
 let early_error_pct = 100*abs(tran1.early/tran1.settled-1)

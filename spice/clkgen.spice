@@ -35,7 +35,7 @@ XMNB y b vss vss sg13_lv_nmos w=0.3u l=0.13u $ as cg_inv
 * lead delay: output rises about 4 ns after the input rises, falls at once
 * A long NMOS discharges a MOS cap, so the delay tracks the NMOS over the corners.
 .subckt cg_dly_lead an yn vdd vss
-XMN n an vss vss sg13_lv_nmos w=0.3u l=3u $ L 3u into 40 fF sets the 3 to 5 ns lead
+XMN n an vss vss sg13_lv_nmos w=0.3u l=3.6u $ L 3.6u into 40 fF sets the 3 to 5 ns lead
 XMP n an vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ fast reset
 XMC vss n vss vss sg13_lv_nmos w=4u l=1u $ about 40 fF of gate as the delay cap
 XMP2 yn n vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as cg_inv

@@ -1,8 +1,8 @@
 clkgen and seq testbench
 
 .include sg13g2_stdcell.spice
-.include ../spice/clkgen.spice
-.include ../build/seq/seq.spice
+.include ../../spice/clkgen.spice
+.include ../../build/seq/seq.spice
 
 .param enon=1
 .param tclk=370n
@@ -15,6 +15,7 @@ vsq vddsq 0 pwl(0 0 20n {vdd})
 * clock and enable, en drops for 300 ns at 7.5 us to restart the sequence
 vclk clkr 0 pulse(0 {vdd} {tclk} 1n 1n 499n 1u)
 rclk clkr clk 100
+cclk clk 0 300f
 ven enr 0 pwl(0 0 100n 0 101n {enon*vdd} 7.5u {enon*vdd} 7.501u 0 7.8u 0 7.801u {enon*vdd})
 ren enr en 100
 
