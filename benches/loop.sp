@@ -29,7 +29,14 @@ foreach phase 1 0
     let tdb = db(tloop)
     let tph = 180/pi*cph(tloop)
     meas ac phase_at_unity find tph when tdb=0 fall=1
-    let const.pm[const.index] = 180+phase_at_unity
+    meas ac phase_low find tph at=2k
+
+    * a loop whose low-frequency phase is near 180 deg feeds back positively
+    let margin = 180+phase_at_unity-phase_low
+    if abs(phase_low) > 90
+      let margin = 0
+    end
+    let const.pm[const.index] = margin
     let const.index = const.index+1
   end
 end
