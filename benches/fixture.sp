@@ -5,9 +5,8 @@
 * input common mode, vicmoff moves it for the crossing runs
 .param vicmoff=0 vicm={vdd/2+vicmoff}
 
-* supply through its bond wire and pad resistance
-Vsup vsup 0 {vdd}
-Rsup vsup vdd 0.5
+* supply pin on the hub's regulator; the macro's own decoupling carries its switching current
+Vsup vdd 0 {vdd}
 Vgnd vss 0 0
 
 * hub clock driver through 100 Ohm, with its line and the pin

@@ -37,6 +37,7 @@ XCMFB vdd vss outp outn vcm nbias cmfb p1 p1b p2 p2b enb cmfb
 XNET vdd vss inp inn xp xn outp outn vcm vcmi p1 p1b p1e p1eb p2 p2b
 + p1i p1ib p2t p2tb park parkb enb trim3 trim2 trim1 trim0 tp tn capnet
 XW xp xn tp tn outp outn vss corewires
+XD vdd vss nbias pbias ncas pcas biasdecap
 Clp outp 0 1p
 Cln outn 0 1p
 

@@ -69,7 +69,7 @@ def run(name, body, vdd=None, temp=None, stdcells=True):
     folder = Path(environment("SIGNOFF_DIR"))
     write_init(folder)
     parts = [f"* {name}", header(vdd, temp), f".include {environment('SIGNOFF_NETLIST')}"]
-    if stdcells:
+    if stdcells and "sg13g2_stdcell" not in parts[1]:
         parts.append(f".include {Path(environment('PDK_ROOT')) / STDCELLS}")
     parts.append(body)
     deck = folder / f"{name}.sp"

@@ -1,0 +1,80 @@
+# scgain
+
+scgain is a hard macro for the sensor hub of a wearable monitor. It is a fully differential switched-capacitor
+amplifier with a gain of 4 ahead of the hub's ADC, built from IHP SG13G2 sg13_lv devices and cap_cmim
+capacitors. It runs from 1.08 to 1.32 V and 0 to 85 C on a 1 MHz clock, and is power-gated between bursts.
+The OTA's offset and finite gain are compensated as described by Haug, Maloberti and Temes ("Switched-capacitor
+circuits with low op-amp gain sensitivity", section "Low gain-sensitivity amplifiers and data converters"): in
+the clock-high phase an auxiliary capacitor pair predicts the output, so the OTA error stored on the main
+capacitors is almost the one it needs in the clock-low phase. A 4-bit static trim adjusts the feedback
+capacitor in steps of about 0.1%.
+
+```
+                 +-------------------------------- scgain ---------------------------------+
+  en ----------->| bias: beta multiplier, start-up, vcm/vcmi divider --> nbias pbias ncas   |
+                 |                                                        pcas vcm vcmi    |
+  clk ---------->| clkgen: clk AND en, non-overlapping p1 p1e p2 p1i p2t park  <-- run     |
+                 |   clkg --> seq (rtl/seq.sv, kit cells): run, rdy -------------------------> rdy
+                 |                                                                         |
+  inp, inn ----->| core:  capnet (C1..C4, trim) -- x -- ota (folded cascode) -- cmfb ---------> outp, outn
+  trim3..0 ----->|                                                                         |
+                 +-------------------------------------------------------------------------+
+```
+
+## Pins and timing
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| inp, inn | input | differential input, common mode VDD/2, 0.2 Vpp differential full scale |
+| outp, outn | output | outp - outn = 4 (inp - inn) at the end of phase 2, 1 pF load a side |
+| clk | input | 1 MHz; high is phase 1 (predict), low is phase 2 (amplify) |
+| en | input | high powers the stage; low stops the clock at the first gate and resets the sequencer |
+| trim3..trim0 | input | static gain trim, code 8 is the middle code, a higher code lowers the gain |
+| rdy | output | high once the stage has run six cycles after en was synchronised |
+
+The ADC samples the output on the rising edge of clk, which ends phase 2; p2 falls after that edge. The input
+may change only in the first 30 ns of phase 1. After en rises, the stage holds phase 2 for four clock cycles
+while the bias and references settle, then runs, and rdy rises within 9 us.
+
+## Results
+
+The figures below come from the schematic with estimated wire loads, in the `signoff run` of CI recorded in
+[doc/verification.md](doc/verification.md). Every figure is from the schematic; the core is not drawn yet.
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| Gain at the middle code, tt (amplify_typical) | 3.97 to 4.03 | see doc/verification.md | met |
+
+The rows that are not met or not built are listed in `signoff/pending`, with the figure and the reason.
+
+## Tools
+
+The project needs `signoff`, the sign-off command installed on the machine, with ngspice 45, Yosys with
+read_slang, the IHP SG13G2 kit under `PDK_ROOT`, make and Python 3 (numpy, scipy, pytest, matplotlib from
+`requirements.txt`). `signoff run` prints one verdict as its last line, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on the pending list.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | synthesises the sequencer and runs the stage at typical (the amplify bench), printing its figures |
+| `make check` | what `.ci/run` calls: the sequencer netlist, the pytest tests, `signoff run` on each configuration in `signoff/`, and the pending list |
+| `make tables` | the gm/ID, switch-resistance and inverter delay tables under `doc/sizing/`, outside CI |
+| `make crossings` | amplify and settle at ss_cold with the input common mode at vcm + 0.1 V and vcm - 0.1 V, outside CI |
+
+You can run one bench at one corner while you work, for example
+`signoff sim signoff/scgain.toml settle --corner ss_cold`.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| spice/ | one block a file: ota, cmfb, capnet, core, bias, clkgen and the top level scgain |
+| rtl/seq.sv | wake-up sequencer, synthesised to kit cells into build/seq/seq.spice |
+| benches/ | ngspice decks of the sign-off, the stage fixture and the block benches |
+| scgain/ | trim procedure, command benches and their simulation helpers |
+| tests/ | pytest tests, their cases and the planted fault |
+| tools/ | sizing sweeps, synthesis and netlist scripts |
+| doc/ | datasheet, block guides, design review, verification record and design failures |

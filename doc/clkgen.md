@@ -1,0 +1,140 @@
+# Clock generator and wake-up sequencer
+
+The clock generator (`spice/clkgen.spice`) turns the 1 MHz input clock into the
+non-overlapping phases of the scgain switched-capacitor stage. The wake-up
+sequencer (`rtl/seq.sv`) holds the stage parked for a few cycles after `en`
+rises and then reports it ready. Both run from the core supply of 1.08 V to
+1.32 V over 0 C to 85 C on IHP SG13G2 `sg13_lv` devices.
+
+## Clock generator
+
+The input clock is gated with `en` in the first NAND gate, with `en` on the
+transistor next to the output, so nothing downstream toggles while `en` is low.
+The gated clock leaves the block as `clkg` and clocks the sequencer.
+
+Phase 1 is the clock-high half and phase 2 the clock-low half. Two identical
+non-overlap generators are used. The main one drives `p1`, `p1e` and `p2`. The
+parked one drives `p1i` and `p2t`. Each generator is a pair of NOR gates whose
+feedback is taken from the loaded outputs through a delay cell, so a phase can
+only rise once the other phase has actually fallen at its load.
+
+On a rising clock edge `p2` falls a few gate delays after `clk`, which keeps the
+ADC sample edge (the rising edge of `clk`) inside phase 2. `p1` and `p1e` rise
+once the delayed `p2` has fallen. On a falling clock edge `p1e` falls first,
+`p1` follows one lead delay later, and `p2` rises once the delayed `p1` has
+fallen.
+
+While `run` is low, the main generator requests phase 2 and the parked
+generator requests `p1i`, so `p2` = 1, `p1` = `p1e` = 0, `p1i` = 1, `p2t` = 0
+and `park` = 1. In steady operation `p1i` equals `p1 OR park` and `p2t` equals
+`p2 AND NOT park`. Because the parked pair has its own request (`clkg OR NOT
+run`), `p1i` stays high and `p2t` stays low across the rising edge of `run`
+instead of glitching for one non-overlap time.
+
+### Delay cells
+
+The non-overlap delay is an inverter whose 0.3/3 um PMOS pull-up charges a PMOS gate capacitor of about 30 fF,
+so only the falling edge of the sensed phase is delayed. The lead delay that sets p1e ahead of p1 is an
+inverter whose 0.3/3.6 um NMOS pull-down discharges an NMOS gate capacitor of about 40 fF, so it follows the
+NMOS over the corners.
+
+### Drivers
+
+Every output pair comes from a complementary driver: the true output through two inverters and the
+complement through three, the first of them minimum size, so the skew is one small gate delay. The final
+stages were sized from the delay table in `doc/sizing/delay_table.csv` (plotted in
+`doc/sizing/delay_table.png`), which `make tables` regenerates. Every gate uses single devices at
+L = 0.13 um. A first version with stacked minimum-width NMOS devices, long-L delay cells and cross-coupled
+drivers leaked less but took about 200 s for a 15 us transient and needed the operating point skipped.
+
+### Ports
+
+| Port | Direction | Load in the testbench | Function |
+|------|-----------|-----------------------|----------|
+| vdd, vss | supply | | core supply |
+| clk | in | | 1 MHz clock, high is phase 1 |
+| en | in | | enable, low stops the clock at the first gate |
+| run | in | | from seq, low holds phase 2 |
+| clkg | out | seq clock pins | clk AND en |
+| p1, p1b | out | 300 fF each | phase 1 and complement |
+| p1e, p1eb | out | 60 fF each | early phase 1 and complement |
+| p2, p2b | out | 300 fF each | phase 2 and complement |
+| p1i, p1ib | out | 300 fF each | p1 OR park and complement |
+| p2t, p2tb | out | 300 fF each | p2 AND NOT park and complement |
+| park, parkb | out | 60 fF each | NOT run and complement |
+
+Port order: `clkgen vdd vss clk en run clkg p1 p1b p1e p1eb p2 p2b p1i p1ib p2t p2tb park parkb`.
+
+## Sequencer
+
+All flip-flops are reset asynchronously while `en` is low, so a short low pulse
+on `en` restarts the sequence and `rdy` falls with `en`. The first two
+flip-flops synchronise `en` to `clkg`. `run` rises two `clkg` cycles after
+synchronisation and `rdy` six cycles after it. Both come straight from
+flip-flops.
+
+| Port | Direction | Function |
+|------|-----------|----------|
+| clkg | in | gated clock, rising edge |
+| en | in | enable, active-low asynchronous reset |
+| run | out | releases the phases |
+| rdy | out | stage ready |
+
+Port order of the generated netlist: `seq vdd vss clkg en run rdy`.
+
+### Building the netlist
+
+The netlist is generated in the build and is not kept in the repository. `make seq` runs
+`tools/synth_seq.sh`, which reads the RTL with `read_slang`, maps flip-flops and logic to the
+`sg13g2_stdcell_typ_1p20V_25C` Liberty and writes `build/seq/seq.json`, and then `tools/seq_spice.py`, which
+takes the pin order of every cell from the `.subckt` lines of the kit's cell SPICE and connects `VDD` and
+`VSS` to `vdd` and `vss`. The design maps to seven `sg13g2_dfrbpq_1` and twelve logic cells with no tie cells.
+
+## Testbench
+
+`benches/blocks/clkgen_seq.sp` connects the clock generator to the generated sequencer, drives `clk` at
+1 MHz with 1 ns edges through 100 Ohm and 300 fF, raises `en` at 100 ns and pulses it low for 300 ns at
+7.5 us. A second transient repeats the run with `en` held low to measure the power-down current. Run it at the
+three corners with
+
+```
+python3 tools/run_bench.py benches/blocks/clkgen_seq.sp tt ss_cold ff_hot
+```
+
+which writes a corner header after the title line into `build/run/<bench>_<corner>/` and prints every
+`name = value` result.
+
+## Results
+
+Results from the schematic testbench, one run at each corner, 50 % crossings.
+
+| Result | tt | ss_cold | ff_hot | Target |
+|--------|----|---------|--------|--------|
+| p2 fall to p1 rise (ns) | 8.89 | 11.84 | 7.91 | >= 5 at ff_hot, < 15 |
+| p1 fall to p2 rise (ns) | 8.73 | 11.59 | 7.78 | >= 5 at ff_hot, < 15 |
+| p2t fall to p1i rise (ns) | 8.85 | 11.78 | 7.88 | >= 5 |
+| p1i fall to p2t rise (ns) | 8.73 | 11.59 | 7.78 | >= 5 |
+| p1e lead before p1 (ns) | 2.83 | 3.67 | 2.78 | 3 to 5 |
+| p1e rise after p1 rise (ns) | -0.13 | -0.21 | -0.08 | about 0 |
+| p2 fall after clk rise (ns) | 0.89 | 1.41 | 0.63 | > 0 |
+| complement skew, worst (ns) | 0.05 | 0.09 | 0.04 | < 0.3 |
+| first p1 pulse after run rises (ns) | 494 | 491 | 495 | >= 20 |
+| run after en (us) | 3.27 | 3.27 | 3.27 | |
+| rdy after en (us) | 7.27 | 7.27 | 7.27 | <= 9 |
+| rdy after the 300 ns restart pulse (us) | 7.57 | 7.57 | 7.57 | |
+| clkgen current, running (uA) | 3.97 | 3.45 | 4.99 | 15 shared |
+| seq current, running (uA) | 0.21 | 0.18 | 0.51 | 15 shared |
+| clkgen current, en low (nA) | 6.9 | 0.6 | 244 | <= 40 at ff_hot |
+| seq current, en low (nA) | 4.0 | 0.4 | 200 | |
+
+The lead was measured with a 3 um pull-down and is short of 3 ns at tt and ff_hot. The pull-down is now
+3.6 um long, which lengthens the lead by about a fifth, and this table has not been rerun since.
+
+## Known limitations
+
+The clock generator draws 244 nA and the sequencer 200 nA at ff_hot with `en` low, which together exceed the
+stage's 200 nA power-down limit. The power-gating header that would cut both is not built yet.
+
+The falling edge of `en` is asynchronous to the clock. If it falls during phase 1, the phases end early, and
+`p1i` can dip for the few hundred picoseconds between `clkg` falling and `run` falling. This case is not
+checked.
