@@ -31,8 +31,17 @@ foreach phase 1 0
     meas ac phase_at_unity find tph when tdb=0 fall=1
     meas ac phase_low find tph at=2k
 
+    * phase lag from 2 kHz to the crossover, folded into one turn
+    let lag = phase_at_unity-phase_low
+    if lag > 0
+      let lag = lag-360
+    end
+    if lag < -360
+      let lag = lag+360
+    end
+    let margin = 180+lag
+
     * a loop whose low-frequency phase is near 180 deg feeds back positively
-    let margin = 180+phase_at_unity-phase_low
     if abs(phase_low) > 90
       let margin = 0
     end

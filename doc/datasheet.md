@@ -1,0 +1,50 @@
+# scgain datasheet
+
+scgain amplifies a differential sensor signal by 4 for the hub's ADC. In phase 1 (clk high) the auxiliary
+capacitors C3 and C4 drive the output to nearly its final value while the OTA's error is stored on the input
+and feedback capacitors C1 and C2. In phase 2 (clk low) C1 takes the input and C2 the output, and the stored
+error cancels the OTA's offset and most of its finite-gain error. The result is sampled by the ADC on the
+rising edge of clk.
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply | 1.08 to 1.32 V |
+| Temperature | 0 to 85 C |
+| Clock | 1 MHz, 50 % duty cycle; high is phase 1 |
+| Input common mode | VDD/2; the crossing runs cover VDD/2 +- 0.1 V at ss_cold |
+| Input range | 0.2 Vpp differential |
+| Output range | 0.8 Vpp differential around VDD/2, 1 pF load a side |
+| Input window | the input may change only in the first 30 ns of phase 1 |
+| Trim | 4 static bits, about 0.1 % a step from -0.75 % to +0.75 % of C2, code 8 in the middle |
+
+## Capacitors
+
+| Group | Value a side | Units | Phase 1 | Phase 2 |
+|---|---|---|---|---|
+| C1, input | 2.5 pF | 20 of 125 fF | outer plates of both sides tied | outer plate on the input |
+| C2, feedback | 0.625 pF and trim | 5 | outer plate to vcm | outer plate on the output |
+| C3, auxiliary input | 2.5 pF | 20 | outer plate on the input, inner plate on x | outer plates tied, inner plate to vcmi |
+| C4, auxiliary feedback | 0.625 pF | 5 | between the output and x | outer plate to vcm, inner plate to vcmi |
+| Trim | 15 units of 5 fF through a 5 fF series capacitor | 16 | | each group to its own or the opposite C2 outer plate |
+
+## Start-up and power-down
+
+When en rises, the bias starts at once, and the clock generator holds phase 2 for four clock cycles while the
+sequencer synchronises en. During that time x is held at vcmi, the C2 outer plates at vcm and the C3 outer
+plates on the inputs, so the first phase 1 starts from a known charge whatever the power-down lasted. rdy rises
+six cycles after synchronisation, 7.3 us after en in the benches. With en low the clock stops at the first gate,
+the bias and the divider draw no current, and x, t, cmfb and the outputs are held at 0 V.
+
+## Characteristics
+
+CHARACTERISTICS
+
+## Port changes against the plan
+
+The blocks carry a few ports more than the plan lists. capnet and core take the park pair and the phases p1i
+(p1 or park) and p2t (p2 and not park) from the clock generator, which makes them; capnet also takes vdd and
+vss for its switch wells and trim buffers and brings out the trim nodes tp and tn for their wire loads. cmfb
+takes nbias, the reference of its switched capacitors, and vdd and vss. The C2 output switches follow p2t, so
+they are open while the stage is parked.
