@@ -1,23 +1,34 @@
 # scgain build and checks
 
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SEQ := build/seq/seq.spice
 
 .PHONY: all seq check test signoff tables crossings clean
 
+# the command benches run python3 from PATH, so the environment goes first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export TMPDIR := /tmp
+
 # stage at typical, with its output
-all: $(SEQ)
+all: $(SEQ) $(VENV)/installed
 	$(SIGNOFF) sim signoff/scgain.toml amplify --corner tt
+
+# python environment
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # sequencer netlist from RTL, kit cells
 seq: $(SEQ)
-$(SEQ): rtl/seq.sv tools/synth_seq.sh tools/seq_spice.py
+$(SEQ): rtl/seq.sv tools/synth_seq.sh tools/seq_spice.py $(VENV)/installed
 	sh tools/synth_seq.sh rtl/seq.sv build/seq
 	$(PYTHON) tools/seq_spice.py build/seq/seq.json $@
 
-test:
+test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
 signoff: $(SEQ)
@@ -32,7 +43,7 @@ signoff: $(SEQ)
 check: $(SEQ) test signoff
 
 # device and delay tables for sizing, outside CI
-tables:
+tables: $(VENV)/installed
 	$(PYTHON) tools/sizing.py
 	$(PYTHON) tools/delay_table.py
 
