@@ -80,9 +80,9 @@ XC2 x c2 capgroup
 * 3.9 kOhm, RC 2.4 ns against 30 ns in phase 2
 * Open while parked, so the OTA never drives vcm through the park switch.
 XS2O c2 out p2t p2tb vdd vss captg w=20u
-* phase-1 reset of C2 at vcm
+* phase-1 reset of C2 at vcm, 3.9 kOhm as XS2O since it sets the charge C2 carries
 XS2V c2 vcm p1 p1b vdd vss captg w=20u
-* park hold, static
+* park hold, static, so 2 um is enough
 XS2P c2 vcm park parkb vdd vss captg w=2u
 
 * C3 auxiliary input, 2.5 pF
@@ -90,25 +90,28 @@ XC3A c3x c3 capgroup
 XC3B c3x c3 capgroup
 XC3C c3x c3 capgroup
 XC3D c3x c3 capgroup
-* on the input in phase 1 and throughout park
+* on the input in phase 1 and throughout park, 2 kOhm as XS1I
 XS3I in c3 p1i p1ib vdd vss captg w=40u
 * x side at vcmi: NMOS, 450 Ohm at ss, charge under 3 fF
 XS3X c3x p1e x vss sg13_lv_nmos w=4u l=0.13u
+* resets C3 to vcmi in phase 2, as XS3X
 XS3V c3x p2 vcmi vss sg13_lv_nmos w=4u l=0.13u
 
 * C4 auxiliary feedback, 0.625 pF
 XC4 c4x c4 capgroup
 * in the phase-1 loop, as XS2O
 XS4O c4 out p1 p1b vdd vss captg w=20u
+* phase-2 reset, 7.7 kOhm into 0.625 pF is 4.8 ns of a 490 ns phase
 XS4V c4 vcm p2 p2b vdd vss captg w=10u
 * a quarter of the C3 charge, half the width of XS3X
 XS4X c4x p1e x vss sg13_lv_nmos w=2u l=0.13u
+* resets C4 to vcmi in phase 2, as XS4X
 XS4W c4x p2 vcmi vss sg13_lv_nmos w=2u l=0.13u
 
 * x park at vcmi, only a DC hold
 XSXP x park vcmi vss sg13_lv_nmos w=0.5u l=0.13u
 
-* trim branch through Cser
+* trim branch through Cser, one 5 fF unit so a code steps C2 by 0.1 %
 XCS x t trimunit
 * minimum width, long channel: DC path for t in power-down only
 XSTP t enb vcmi vss sg13_lv_nmos w=0.3u l=2u
