@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SEQ := build/seq/seq.spice
 
-.PHONY: all seq check test signoff tables crossings clean
+.PHONY: all seq check test signoff tables crossings codes clean
 
 # the command benches run python3 from PATH, so the environment goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -51,9 +51,15 @@ tables: $(VENV)/installed
 crossings: $(SEQ)
 	mkdir -p build/crossings
 	for bench in amplify settle; do \
-	  $(SIGNOFF) sim signoff/scgain.toml $$bench --corner ss_cold --at vicmoff=0.1,-0.1 \
+	  $(SIGNOFF) sim signoff/scgain.toml $$bench --corner ss_cold --samples 0 --at vicmoff=0.1,-0.1 \
 	    | tee build/crossings/$$bench.log; \
 	done
+
+# gain at the trim codes 0, 7, 8 and 15, tt, outside CI
+codes: $(SEQ)
+	mkdir -p build/codes
+	$(SIGNOFF) sim signoff/scgain.toml amplify --corner tt --samples 0 --at code=0,7,8,15 \
+	  | tee build/codes/amplify.log
 
 clean:
 	rm -rf build/seq build/signoff

@@ -63,6 +63,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 | `make check` | what `.ci/run` calls: the sequencer netlist, the pytest tests, `signoff run` on each configuration in `signoff/`, and the pending list |
 | `make tables` | the gm/ID, switch-resistance and inverter delay tables under `doc/sizing/`, outside CI |
 | `make crossings` | amplify and settle at ss_cold with the input common mode at vcm + 0.1 V and vcm - 0.1 V, outside CI |
+| `make codes` | the gain at the trim codes 0, 7, 8 and 15 at tt, outside CI |
 
 You can run one bench at one corner while you work, for example
 `signoff sim signoff/scgain.toml settle --corner ss_cold`.
