@@ -14,7 +14,7 @@ BOLTZMANN = 1.380649e-23
 CMIM_AREA = 1.5e-3
 CMIM_EDGE = 40e-12
 # pair input capacitance from the OTA bench, and the x wiring estimate
-CX = 0.65e-12 + 0.02e-12
+CX = 0.26e-12 + 0.02e-12
 OTA_GROUPS = ("xota.", "xbias.")
 SWITCH_GROUPS = ("xnet.", "xcmfb.")
 # Above 1 GHz the pair's induced gate noise keeps rising in the model, beyond the bandwidth of any

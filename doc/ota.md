@@ -1,6 +1,6 @@
 # OTA
 
-The OTA is a fully differential folded cascode with a PMOS input pair, built from sg13_lv devices for 1.08 to 1.32 V and 0 to 85 C. A 50 uA PMOS tail feeds the pair, and each output branch carries 30 uA from a cascoded PMOS source into a cascoded NMOS sink of 55 uA. There is no compensation capacitor, because the load capacitance sets the dominant pole. The netlist is `spice/ota.spice`.
+The OTA is a fully differential folded cascode with a PMOS input pair, built from sg13_lv devices for 1.08 to 1.32 V and 0 to 85 C. A 50 uA PMOS tail feeds the pair, and each output branch carries 30 uA from a cascoded PMOS source into a cascoded NMOS sink of 55 uA. The load capacitance sets the dominant pole, so there is no compensation capacitor. The netlist is `spice/ota.spice`.
 
 ```
 .subckt ota vdd vss xp xn outp outn cmfb pbias pcas ncas nbias
@@ -17,23 +17,17 @@ Raising xp above xn lowers outp and raises outn.
 | outp, outn | output | common mode VDD/2, 0.2 V swing per side |
 | cmfb | input | gate of 4 of the 11 NU units in each sink, high impedance |
 | pbias | input | gate of the PMOS unit PU |
-| pcas | input | gate of the PMOS cascodes |
-| ncas | input | gate of the NMOS cascodes |
+| pcas | input | gate of the PMOS triode device in the local pcas replica |
+| ncas | input | gate of the NMOS triode device in the local ncas replica |
 | nbias | input | gate of the NMOS unit NU |
 
-## Bias interface
+## Cascode bias
 
-Every bias input is a gate voltage defined at 5 uA per unit device. Currents are scaled by repeating the unit at the same L.
+The bias block (`spice/bias.spice`, unchanged) builds ncas and pcas with stacks of three unit devices over a triode device. Its ncas therefore holds the source of a cascode at the NU current density about 0.2 to 0.25 V above vss, and pcas does the same for a cascode at the PU density below vdd. A cascode at the unit density has a VDSAT of 0.2 V or more, which leaves no room for the 0.34 V swing floor. The wide cascodes in the OTA have a much smaller VGS, so on the shared ncas they put the fold node at 0.34 to 0.45 V and drop out of saturation over most of the swing.
 
-| pin | definition |
-|---|---|
-| nbias | NU = `sg13_lv_nmos w=2u l=2u`, source at vss, 5 uA |
-| pbias | PU = `sg13_lv_pmos w=8u l=2u`, source at vdd, 5 uA |
-| ncas | gate of a `sg13_lv_nmos w=20u l=4u` cascode carrying 5 uA that holds an NU drain 0.2 V above vss |
-| pcas | gate of a `sg13_lv_pmos w=16u l=1u` cascode carrying 5 uA that holds a PU drain 0.2 V below vdd |
-| cmfb | equal to nbias for nominal currents, raising it lowers the output common mode |
+The OTA therefore generates its own cascode gate levels, ncasx and pcasx, with the same replica principle as the bias block. A half PU (2.5 uA) feeds a diode-connected copy of the NMOS cascode (XMBNC) that sits on two triode devices in series, XMBNT gated by ncas and XMBNU gated by ncasx. The fold node follows the source of the replica, 0.20 V at 0 C and 0.25 V at 85 C, which keeps the NU sinks 27 to 31 mV above their VDSAT as it rises with temperature. The drop across XMBNT alone rises about 10 mV more than the NU VDSAT from 0 to 85 C, and XMBNU, with its lower overdrive, has a flatter drop that brings the sum into line. The PMOS side is the mirror image, with a half NU, XMBPC and XMBPT on pcas. The replica diode XMBNC runs at four times the cascode current density so that it stays 20 mV over its own VDSAT at ff_hot, and XMBNT is sized to absorb the resulting 40 to 55 mV of extra VGS.
 
-The bias block must build its ncas and pcas references with exactly these cascode units, because the OTA cascodes are sized against them. The NMOS cascodes run at half the reference current density, which lifts the fold node to about 0.23 V. The PMOS cascodes run at two thirds of it, which puts the PU drains about 0.22 V below vdd. Note that an NU or PU held at only 0.2 V is at the edge of saturation at ff_hot (VDSAT 0.20 to 0.22 V), which is why the OTA does not use the reference density.
+Because ncasx and pcasx are local, a cascode that leaves saturation disturbs only its own OTA. The shared ncas and pcas lines drive only the gates of XMBNT and XMBPT (3.0 um2 and 5.3 um2). The local nodes are not clamped in power-down. After en rises they settle to 5 mV within 2.3 us, about 0.3 us after ncas itself.
 
 ## Devices
 
@@ -42,78 +36,97 @@ The bias block must build its ncas and pcas references with exactly these cascod
 | XMT | w=80u l=2u ng=10 | 50 uA | tail, 10 PU units |
 | XM1, XM2 | w=128u l=0.3u ng=16 | 25 uA | input pair, weak inversion |
 | XMP1, XMP2 | w=48u l=2u ng=6 | 30 uA | PMOS sources, 6 PU units |
-| XMPC1, XMPC2 | w=144u l=1u ng=12 | 30 uA | PMOS cascodes on pcas |
-| XMNC1, XMNC2 | w=240u l=4u ng=12 | 30 uA | NMOS cascodes on ncas |
+| XMPC1, XMPC2 | w=270u l=0.75u ng=18 | 30 uA | PMOS cascodes on pcasx |
+| XMNC1, XMNC2 | w=432u l=3u ng=24 | 30 uA | NMOS cascodes on ncasx |
 | XMN1, XMN2 | w=14u l=2u ng=7 | 35 uA | sinks on nbias, 7 NU units |
 | XMF1, XMF2 | w=8u l=2u ng=4 | 20 uA | sinks on cmfb, 4 NU units |
+| XMBN | w=4u l=2u | 2.5 uA | ncasx feed, half PU |
+| XMBNC | w=9u l=3u | 2.5 uA | ncasx diode, cascode replica |
+| XMBNT | w=0.75u l=3.97u | 2.5 uA | triode on ncas, sets the fold node |
+| XMBNU | w=4u l=1u | 2.5 uA | triode on ncasx, flattens the fold node over temperature |
+| XMBP | w=1u l=2u | 2.5 uA | pcasx feed, half NU |
+| XMBPC | w=22.5u l=0.75u | 2.5 uA | pcasx diode, cascode replica |
+| XMBPT | w=1.65u l=3.2u | 2.5 uA | triode on pcas, sets the PU drains |
 
-The NMOS intrinsic gain of the kit is low (gm/gds of 25 to 40 even at L 2u to 4u near VDS 0.3 V), so the NMOS side of the output resistance sets A0. The pair is therefore run deep in weak inversion for the largest gm, and the NMOS cascodes use L 4u. The price is an input capacitance of about 0.65 pF per side, which lowers the feedback factors below their nominal values (see the results).
+The NMOS side sets the output resistance, because the NMOS gm/gds of the kit is only about 30 in weak inversion at L 2u. The NMOS cascodes use L 3u for that reason, at a W/L that keeps VDSAT near its weak-inversion floor of 0.13 to 0.14 V at 85 C. Their gate area (1300 um2 each) is larger than before, but it hangs on the local ncasx. The PMOS cascodes can be short (L 0.75u) because their gm/gds is near 200.
 
-## Sizing tables
-
-You can regenerate the device tables with `make tables`, which runs `tools/sizing.py`.
-
-The script sweeps sg13_lv_nmos and sg13_lv_pmos at L of 0.13, 0.5, 1 and 2 um against VGS at |VDS| = 0.3 V (tt, 27 C) and writes gm/ID, ID/W, gm/gds and gm/(2 pi Cgg) to `doc/sizing/<type>_L<length>u.csv`. It also writes the on-resistance of 1 um wide NMOS, PMOS and transmission-gate switches (L 0.13 um) against the signal voltage at ss_cold and tt to `doc/sizing/switch_ron_<corner>.csv`, scaled as ohm times um. The plots are `gm_id.png`, `gain.png` and `switch_ron.png`. A run takes a few seconds.
-
-Note that a transmission gate at ss_cold is weakest near mid-rail, at about 77 kohm um around 0.55 V, so a 2 kohm output switch needs roughly 40 um per device there.
+You can regenerate the device tables with `make tables` (`tools/sizing.py`), which writes them to `doc/sizing/`.
 
 ## Testbench
 
-The corner testbench writes ngspice decks to `build/ota_bench/`, runs at most two at a time and prints one summary line per corner:
+The corner testbench is `benches/blocks/ota_bench.py`. It writes ngspice decks and logs to `build/ota_bench/`, runs at most two at a time and prints one summary line per corner.
 
 ```
 python3 benches/blocks/ota_bench.py            # all corners, writes build/ota_bench/results.md
-python3 benches/blocks/ota_bench.py ss_cold    # one corner, summary only
+python3 benches/blocks/ota_bench.py tt_hot     # one corner, summary only
 ```
 
-| corner | models | VDD | temperature |
-|---|---|---|---|
-| tt | mos_tt | 1.20 V | 27 C |
-| ss_cold | mos_ss | 1.08 V | 0 C |
-| ff_hot | mos_ff | 1.32 V | 85 C |
+The environment variables `OTA_NETLIST`, `BIAS_NETLIST` and `OTA_RUN` select another OTA netlist, bias netlist or run folder. The bias netlist is `spice/bias.spice` unless `BIAS_NETLIST` names another.
 
-The bias inputs come from diode-connected units fed by ideal 5 uA sources, with the cascode references sitting on ideal 0.2 V sources so that nbias and pbias are defined with their unit drains at 0.2 V from the rail. A behavioural source closes the common-mode loop on cmfb (gain 10, pole far below 1 Hz), so it acts at DC only. Both are bench fixtures and are not part of the OTA.
+| corner | models | R, C | VDD | temperature |
+|---|---|---|---|---|
+| tt | mos_tt | typ | 1.20 V | 27 C |
+| ss_cold | mos_ss | wcs | 1.08 V | 0 C |
+| ff_hot | mos_ff | bcs | 1.32 V | 85 C |
+| tt_hot | mos_tt | typ | 1.20 V | 85 C |
+| ss_hot | mos_ss | wcs | 1.08 V | 85 C |
+| ff_cold | mos_ff | bcs | 1.32 V | 0 C |
+
+The OTA is biased by the bias block with en high, on its own supply so that the supply current is the OTA's alone. The input common mode is the block's vcmi tap. A behavioural source closes the common-mode loop on cmfb at DC only. In the step test a unity-gain behavioural cmfb acts as the switched-capacitor CMFB does. These sources are bench fixtures and are not part of the OTA.
 
 The testbench contains these checks:
 
-- Operating point with every device's ID and VDS - VDSAT, the pair headroom with its gates at vcmi, and the supply current.
-- Open-loop AC with 1.2 pF per output (1 pF load, 0.15 pF CMFB, 0.05 pF wiring) for A0 and GBW.
-- A DC sweep of the differential input, giving the incremental gain against outp. The range where A0 is at least 56 dB and the saturation margins at VDD/2 +- 0.2 V are reported.
-- Loop gain in both phase networks. The loop is opened at the OTA gates, and a second OTA instance loads each feedback node exactly as the opened input would. The switch resistances (2 kohm at the output, 1 kohm at x) are included. A 100 Mohm resistor returns x to vcmi at DC, because gate leakage through a larger value lifts the replica inputs.
-- The common-mode loop gain with a unity-gain cmfb, as the switched-capacitor CMFB drives it, in the phase 2 network.
+- Operating point with every device's ID and VDS - VDSAT, the pair headroom with its gates at vcmi, the supply current and the bias levels. XMBNT, XMBNU and XMBPT work in triode by design and are left out of the saturation check.
+- Open-loop AC with 1.2 pF per output for A0, GBW and the input capacitance per side under differential drive at 1 MHz.
+- A DC sweep of the differential input, giving the incremental gain against outp, the outp ranges with A0 of at least 56 dB and 52 dB, and the saturation margins at VDD/2 +- 0.2 V.
+- Loop gain in both phase networks, opened at the OTA gates with a replica OTA loading each feedback node.
+- The common-mode loop gain with a unity-gain cmfb in the phase 2 network.
+- A full-scale step in the phase 2 network (outp to VDD/2 - 0.2 V), with the differential drift from 1 to 3 us after the step and the largest excursion of ncas.
+- A wake-up transient with en rising at 100 ns, giving the time until ncasx, pcasx, the fold node, ncas and vcm stay within 5 mV of their final values.
 - The slew current with the outputs held at VDD/2 and 0.3 V of differential input.
 
 ## Results
 
-These values come from the schematic, in a run of `benches/blocks/ota_bench.py` on all three corners.
+These values come from the schematic testbench, biased by the bias block, in one run of all six corners.
 
-| quantity | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| A0 at the output CM (dB) | 59.0 | 59.1 | 57.3 |
-| A0 at CM -0.2 V / +0.2 V (dB) | 58.5 / 58.5 | 57.0 / 57.0 | 56.8 / 56.8 |
-| outp range with A0 >= 56 dB (V) | 0.352 to 0.848 | 0.335 to 0.745 | 0.409 to 0.911 |
-| worst VDS - VDSAT at CM +-0.2 V (mV) | 36 (xmp2) | 6 (xmnc1) | 17 (xmf1) |
-| pair gm (uS) | 658 | 713 | 569 |
-| open-loop GBW, 1.2 pF per side (MHz) | 55.5 | 59.8 | 47.8 |
-| phase 1 beta | 0.089 | 0.089 | 0.090 |
-| phase 1 PM (deg) | 81.6 | 81.3 | 82.0 |
-| phase 1 tau (ns) | 34.8 | 32.2 | 40.4 |
-| phase 2 beta | 0.161 | 0.160 | 0.164 |
-| phase 2 PM (deg) | 73.1 | 72.7 | 73.7 |
-| phase 2 tau (ns) | 18.1 | 16.7 | 21.0 |
-| CM loop crossover, unity cmfb (MHz) | 13.7 | 14.7 | 11.1 |
-| CM loop PM (deg) | 65.7 | 66.4 | 62.8 |
-| slew current per side (uA) | 25.0 | 25.0 | 25.1 |
-| supply current (uA) | 112.4 | 111.8 | 113.2 |
-| pair VDS - VDSAT, gates at vcmi (mV) | 337 | 372 | 265 |
-| fold node (V) | 0.233 | 0.228 | 0.242 |
-| cmfb - nbias (mV) | 1.2 | 0.5 | 0.1 |
+| quantity | tt | ss_cold | ff_hot | tt_hot | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| A0 at the output CM (dB) | 58.2 | 58.1 | 57.4 | 56.4 | 55.4 | 60.2 |
+| A0 at CM -0.2 V / +0.2 V (dB) | 57.8 / 57.8 | 57.5 / 57.5 | 57.0 / 57.0 | 55.4 / 55.4 | 48.4 / 48.5 | 59.7 / 59.7 |
+| outp range with A0 >= 56 dB (V) | 0.334 to 0.867 | 0.308 to 0.773 | 0.401 to 0.919 | 0.431 to 0.770 | nan to nan | 0.303 to 1.017 |
+| outp range with A0 >= 52 dB (V) | 0.307 to 0.893 | 0.287 to 0.793 | 0.364 to 0.956 | 0.364 to 0.836 | 0.365 to 0.716 | 0.283 to 1.038 |
+| worst VDS - VDSAT at CM +-0.2 V (mV) | 22 (xmf1) | 21 (xmp2) | 25 (xmn2) | 21 (xmnc1) | -35 (xmnc1) | 22 (xmf1) |
+| pair gm (uS) | 654 | 734 | 586 | 570 | 554 | 687 |
+| input capacitance per side, differential drive (pF) | 0.263 | 0.265 | 0.262 | 0.257 | 0.251 | 0.270 |
+| open-loop GBW, 1.2 pF per side (MHz) | 53.0 | 58.7 | 47.3 | 45.7 | 44.1 | 56.5 |
+| phase 1 beta | 0.090 | 0.089 | 0.090 | 0.090 | 0.090 | 0.090 |
+| phase 1 PM (deg) | 84.3 | 83.9 | 84.5 | 84.7 | 84.9 | 84.2 |
+| phase 1 tau (ns) | 37.6 | 33.7 | 42.0 | 43.4 | 44.9 | 35.5 |
+| phase 2 beta | 0.163 | 0.161 | 0.164 | 0.163 | 0.163 | 0.165 |
+| phase 2 PM (deg) | 78.2 | 77.4 | 78.3 | 78.6 | 78.8 | 78.2 |
+| phase 2 tau (ns) | 19.5 | 17.5 | 21.7 | 22.5 | 23.2 | 18.4 |
+| CM loop crossover, unity cmfb (MHz) | 13.5 | 14.6 | 11.8 | 11.4 | 10.8 | 14.8 |
+| CM loop PM (deg) | 79.2 | 79.4 | 78.9 | 79.2 | 79.7 | 79.0 |
+| outp after the step, 3 us (V) | 0.4019 | 0.3419 | 0.4619 | 0.4023 | 0.3429 | 0.4616 |
+| differential drift 1 to 3 us after the step (mV/us) | 0.009 | 0.008 | 0.015 | 0.010 | 0.011 | 0.009 |
+| ncas disturbance in the step (mV) | 0.04 | 0.05 | 0.04 | 0.04 | 0.09 | 0.05 |
+| ncasx / pcasx / fold node within 5 mV after en rises (us) | 2.08 / 1.77 / 1.95 | 2.03 / 1.81 / 1.89 | 2.04 / 1.42 / 1.96 | 1.98 / 1.66 / 1.82 | 2.28 / 1.90 / 2.13 | 1.89 / 1.62 / 1.78 |
+| ncas / vcm within 5 mV after en rises (us) | 1.87 / 1.28 | 1.93 / 1.50 | 1.55 / 1.05 | 1.75 / 1.28 | 2.01 / 1.51 | 1.69 / 1.06 |
+| slew current per side (uA) | 24.8 | 25.6 | 26.1 | 25.3 | 24.2 | 24.1 |
+| supply current (uA) | 116.8 | 120.4 | 123.8 | 119.3 | 114.6 | 113.5 |
+| pair VDS - VDSAT, gates at vcmi (mV) | 354 | 397 | 254 | 263 | 271 | 387 |
+| fold node (V) | 0.216 | 0.204 | 0.253 | 0.251 | 0.249 | 0.198 |
+| ncas / pcas from the bias block (V) | 0.610 / 0.461 | 0.655 / 0.295 | 0.600 / 0.617 | 0.642 / 0.455 | 0.685 / 0.296 | 0.543 / 0.640 |
+| cmfb - nbias (mV) | 1.6 | 1.3 | -0.7 | 1.3 | 1.9 | 1.4 |
 
 The per-device operating points are in `build/ota_bench/results.md` after a full run.
 
+With the bias block in place of the ideal references, the previous netlist (`spice/ota.spice`) reads 32.7 to 40.0 dB at the swing ends at every corner except ff_cold, with its NMOS cascodes 88 to 189 mV out of saturation. Its fold node sits at 0.34 to 0.45 V, and in the step test ncas moves by 23 to 66 mV (380 mV at ss_hot) and the output drifts by 1.06 mV/us at tt_hot.
+
 ## Limitations
 
-- The input capacitance of about 0.65 pF per side lowers the feedback factor to 0.16 in phase 2 and 0.089 in phase 1, against 0.19 and 0.098 for the nominal networks. The settling time constants still meet their targets, because the pair gm is well above 360 uS.
-- At ss_cold the NMOS cascodes keep only 6 mV over VDSAT with outp at 0.34 V, so the low end of the swing has no room for extra IR drop on vss.
-- The PU sources (XMP1, XMP2) keep 19 mV and the NU sinks 22 mV over VDSAT at ff_hot. Both depend on the cascode reference units listed in the bias interface.
-- The tail carries about 52 uA instead of 50 uA, because it sees a larger VSD than the pbias reference.
+- At ss_hot the ends of the swing cannot be reached with every device 20 mV above VDSAT. With the output at 0.34 V the NMOS stack needs the NU VDSAT (0.22 V) plus the cascode VDSAT (0.13 to 0.16 V) plus both margins, about 0.40 V. With the output at 0.74 V the PMOS stack needs 0.21 V plus 0.13 V plus both margins, 0.38 V of the 0.34 V left. The NMOS cascodes are 35 mV below VDSAT at the low end there, and the PMOS cascodes about 16 mV at the high end, so A0 falls to 48.4 dB at the swing ends.
+- A0 is below 56 dB at the swing ends at tt_hot (55.4 dB, 56.4 dB at the output CM) and at ss_hot (55.4 dB at the output CM). The limit is the NMOS output resistance, which a plain folded cascode in this kit cannot raise further without more headroom. Gain boosting of the NMOS cascodes would add about 4 uA and a second settling loop, and the supply has no room for it at ff_hot.
+- The slew current is 24.1 to 24.8 uA at tt, ss_hot and ff_cold, against 25 uA. It is set by half the tail current, which the bias block makes 50.0 to 54.4 uA over the corners.
+- The supply current is 113.5 to 123.8 uA, of which 5 uA goes to the two local cascode replicas.
+- The saturation margins rest on the NU and PU VDSAT tracking the triode replicas over temperature. Outside ss_hot their lowest value is 21 mV (XMP2 at ss_cold at the high swing end, XMNC1 at tt_hot at the low swing end).
