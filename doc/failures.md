@@ -26,11 +26,27 @@ whose operating point converges. The price is a power-down current of 244 nA at 
 
 ## Transients stopped with timestep too small at clock edges
 
-With the clk pin loaded only by gate capacitance behind the 100 Ohm driver, ngspice stopped at clock edges
-with "timestep too small" at reltol 1e-3. The fixture now gives the clk line 300 fF, and the sign-off options
-are gear integration at reltol 5e-4 with abstol 1e-11, vntol 1e-5, chgtol 1e-15 and rshunt 1e10. rshunt puts
-10 GOhm from every node to ground, 24 pA at x, below the junction leakage there at 85 C. At reltol 1e-4 every
-run finished, but a whole-stage transient took 112 s instead of 68 s.
+Whole-stage transients stopped with "timestep too small" at clock edges, naming the node vdd or clk, in about
+one run of ten. Three causes were found and removed. The supply pin sat behind 0.5 Ohm with only device
+capacitance on it, so the fixture now drives the pin directly and the macro carries 7.5 pF of its own
+decoupling. The clk pin had only gate capacitance behind the 100 Ohm driver, so the fixture gives the clk line
+300 fF. A charge tolerance of 1e-15, taken over from the first clock generator's bench, failed two of sixteen
+offset samples at the third clock edge; the kit's default of 1e-14 passed the same samples and ran faster. The
+sign-off options are now gear integration at reltol 5e-4 with abstol 1e-11, vntol 1e-5 and rshunt 1e10. rshunt
+puts 10 GOhm from every node to ground, 24 pA at x, and the powerdown bench raises it to 1e16 Ohm because
+there it would add about 25 nA.
+
+## OTA cascodes out of saturation on the real bias
+
+The first OTA was sized against ideal cascode references, and its NMOS cascodes ran at half the reference
+current density. The bias block's ncas suits a cascode at the unit density, so in the stage the fold nodes sat
+at 0.34 to 0.45 V and the cascodes were 88 to 189 mV out of saturation at the swing ends. In the stage this
+showed as an OTA gain near 51 dB, a virtual-ground ratio of 15, a trimmed gain error of -0.53 % at 1.08 V and
+85 C, and a settling error of 0.19 to 0.28 % at 85 C, where the output drifted 1.7 mV/us through the phase
+(amplify, trim, vground and settle benches at tt and ss_cold). The OTA now makes its own cascode gate levels
+from 2.5 uA replicas on ncas and pcas, so the shared lines only drive two small triode gates, and the bench of
+the OTA takes its bias from the real bias block. The same benches then read a ratio of 130, a worst trimmed
+error of -0.056 % and a settling error of 0.0004 %.
 
 ## Power-down current over its limit
 
