@@ -60,6 +60,7 @@ codes: $(SEQ)
 	mkdir -p build/codes
 	$(SIGNOFF) sim signoff/scgain.toml amplify --corner tt --samples 0 --at code=0,7,8,15 \
 	  | tee build/codes/amplify.log
+	$(PYTHON) tools/plot_codes.py build/codes/amplify.log doc/trim_codes.png
 
 clean:
 	rm -rf build/seq build/signoff
