@@ -29,8 +29,10 @@ whose operating point converges. The price is a power-down current of 244 nA at 
 Whole-stage transients stopped with "timestep too small" at clock edges, naming the node vdd or clk, in about
 one run of ten. Three causes were found and removed. The supply pin sat behind 0.5 Ohm with only device
 capacitance on it, so the fixture now drives the pin directly and the macro carries 7.5 pF of its own
-decoupling. The clk pin had only gate capacitance behind the 100 Ohm driver, so the fixture gives the clk line
-300 fF. A charge tolerance of 1e-15, taken over from the first clock generator's bench, failed two of sixteen
+decoupling. The clk pin was driven from an ideal source through 100 Ohm, a stiff node on which runs still stopped
+at clock edges in about one of ten mismatch samples with any tolerance set, so the fixture now drives the pin
+from a kit buffer (sg13g2_buf_2) on the supply, with 300 fF of line; sixteen offset samples that lost two runs
+before all finished. A charge tolerance of 1e-15, taken over from the first clock generator's bench, failed two of sixteen
 offset samples at the third clock edge; the kit's default of 1e-14 passed the same samples and ran faster. The
 sign-off options are now gear integration at reltol 5e-4 with abstol 1e-11, vntol 1e-5 and rshunt 1e10. rshunt
 puts 10 GOhm from every node to ground, 24 pA at x, and the powerdown bench raises it to 1e16 Ohm because

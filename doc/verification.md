@@ -22,8 +22,8 @@ netlist that Yosys synthesises in the build.
 | startup | bias_startup | the bias block alone with its gate loads, from en rising to the unit currents within 5 % |
 
 Every transient bench starts from the operating point with en low, holds en low for 100 ns so that every
-flip-flop is reset, drives clk with 1 ns edges through 100 Ohm and 300 fF, and reads its samples on the
-rising edge of the clk pin. The loop and noise benches give x and cmfb their DC level through bench-only
+flip-flop is reset, drives clk from a kit buffer (sg13g2_buf_2) with 300 fF of line, and reads its samples
+on the rising edge of the clk pin. The loop and noise benches give x and cmfb their DC level through bench-only
 noiseless servo resistors of 2 MOhm, which open above 150 kHz.
 
 ## CPU time
