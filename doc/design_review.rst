@@ -82,7 +82,9 @@ second review of the plan follow it, numbered R1 to R4.
      - A power-gated fallback with the phase lines decaying to 0 V would short the inputs through the PMOS
        switches.
      - serious
-     - The fallback is not built, since clkgen stays powered and holds phase 2 with the tie switches open.
+     - Not built yet. The power-down current is over its limit, so the header will be needed, and its always-on
+       gates must then hold every phase line and its complement in the phase-2 state and rdy low. Until then
+       clkgen stays powered and holds phase 2 with both tie switches open.
      - input current at 0.2 V differential in the powerdown bench
    * - R4
      - No clk edge was assigned to the phases, so the ADC might sample the prediction.
