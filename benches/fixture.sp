@@ -9,9 +9,10 @@
 Vsup vdd 0 {vdd}
 Vgnd vss 0 0
 
-* hub clock driver, a kit buffer on the hub's supply, with its line and the pin
+* hub clock driver, a kit buffer on the hub's own supply, with its line and the pin
 * A resistor from the ideal source made the pin a stiff node on which ngspice stopped at clock edges.
-XCLKDRV clk clksrc vdd vss sg13g2_buf_2
+Vhub vhub 0 {vdd}
+XCLKDRV clk clksrc vhub vss sg13g2_buf_2
 Cclk clk 0 300f
 
 * static trim pins

@@ -38,6 +38,13 @@ sign-off options are now gear integration at reltol 5e-4 with abstol 1e-11, vnto
 puts 10 GOhm from every node to ground, 24 pA at x, and the powerdown bench raises it to 1e16 Ohm because
 there it would add about 25 nA.
 
+Even so, about one whole-stage run in ten still stopped, at the rise of en or at a flip-flop transition of the
+sequencer, and the same run finished with any small change of the integration settings (one ss_cold mismatch
+sample stopped at three maximum steps and finished with the kit's default abstol and vntol, or with
+trapezoidal integration). The whole-stage benches therefore run through `scgain.deckbench`, and the trim bench
+through the same `scgain.spice.run`, which repeats a stopped run with the next of four settings and prints that
+it did: the kit's default abstol and vntol, then trapezoidal integration, then both with a 7 ns maximum step.
+
 ## OTA cascodes out of saturation on the real bias
 
 The first OTA was sized against ideal cascode references, and its NMOS cascodes ran at half the reference
