@@ -21,6 +21,13 @@ netlist that Yosys synthesises in the build.
 | loop | ota_stability, cmfb_stability | Middlebrook voltage and current injection at the OTA outputs, differential and common mode, in both phase networks with the switches held |
 | startup | bias_startup | the bias block alone with its gate loads, from en rising to the unit currents within 5 % |
 
+The whole-stage benches (amplify, offset, settle, wakeup, power, vground) are plain ngspice decks that
+`python3 -m scgain.deckbench DECK` runs through the sign-off's header and netlist. ngspice stops about one such
+run in ten with "timestep too small" at a digital transition, and the same run finishes with other
+integration settings, so the runner repeats a stopped run with the kit's default abstol and vntol, then with
+trapezoidal integration, then with both and a 7 ns maximum step, and its log says so. powerdown, loop and
+startup run as decks.
+
 Every transient bench starts from the operating point with en low, holds en low for 100 ns so that every
 flip-flop is reset, drives clk from a kit buffer (sg13g2_buf_2) with 300 fF of line, and reads its samples
 on the rising edge of the clk pin. The loop and noise benches give x and cmfb their DC level through bench-only
