@@ -58,7 +58,7 @@ crossings: $(SEQ)
 # gain at the trim codes 0, 7, 8 and 15, tt, outside CI
 codes: $(SEQ)
 	mkdir -p build/codes
-	$(SIGNOFF) sim signoff/scgain.toml amplify --corner tt --samples 0 --at code=0,7,8,15 \
+	$(SIGNOFF) sim signoff/scgain.toml amplify --corner tt --samples 0 --at code=0,7,8,15 --out build/codes/signoff \
 	  | tee build/codes/amplify.log
 	$(PYTHON) tools/plot_codes.py build/codes/amplify.log doc/trim_codes.png
 

@@ -8,7 +8,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-LINE = re.compile(r"^amplify \S+ code=(\d+): .*\bgain=([-+0-9.eE]+)")
+LINE = re.compile(r"^amplify \S+ code=([0-9.]+): .*\bgain=([-+0-9.eE]+)")
 
 
 def main(log, png):
@@ -17,7 +17,7 @@ def main(log, png):
         for line in handle:
             match = LINE.match(line)
             if match:
-                points.append((int(match.group(1)), float(match.group(2))))
+                points.append((int(float(match.group(1))), float(match.group(2))))
     if len(points) < 2:
         sys.exit(f"plot_codes: fewer than two codes in {log}")
     points.sort()

@@ -39,12 +39,26 @@ while the bias and references settle, then runs, and rdy rises within 9 us.
 
 ## Results
 
-The figures below come from the schematic with estimated wire loads, in the `signoff run` of CI recorded in
-[doc/verification.md](doc/verification.md). Every figure is from the schematic; the core is not drawn yet.
+Every figure below is from the schematic with estimated wire loads, in the `signoff run` of `.ci/run` on a
+clean clone recorded in [doc/verification.md](doc/verification.md); the core is not drawn yet. Worst case over
+tt, ss_cold and ff_hot, 0 and 85 C where the row asks, and the mismatch samples it names.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Gain at the middle code, tt (amplify_typical) | 3.97 to 4.03 | see doc/verification.md | met |
+| Gain at the middle code, tt | 3.97 to 4.03 | 3.9983 | met |
+| Gain at the middle code, every corner, 3 samples | 3.97 to 4.03 | 3.9960 | met |
+| Gain error after trim, 4 samples a corner | +-0.15 % | -0.058 % | met |
+| Input offset, mean plus 3 sigma, 16 samples | +-1 mV | 0.062 mV | met |
+| Settling of a 0.8 Vpp step, 1 pF a side | 0.05 % | 0.0010 % | met |
+| Output error 10 us after en | 0.1 % | 0.0016 % | met |
+| Power-down current, ff_hot | 200 nA | 536 nA | missed |
+| Active power, tt | 270 uW | 165 uW | met |
+| Input noise, tt, estimate from .noise and kT/C | 120 uVrms | 90 uVrms | met |
+| Virtual-ground ratio, tt (stretch) | at least 20 | 129 | met |
+| OTA phase margin | 60 deg | 91.7 deg | met |
+| CMFB phase margin | 45 deg | 89.7 deg | met |
+| Bias start-up | 3 us | 0.88 us | met |
+| Model agreement, SFDR (stretch), logic rows | | not built | open |
 
 The rows that are not met or not built are listed in `signoff/pending`, with the figure and the reason.
 

@@ -35,12 +35,76 @@ noiseless servo resistors of 2 MOhm, which open above 150 kHz.
 
 ## CPU time
 
-RESULTS_CPU
+The times below are the wall time of one run at tt on one core (ff_hot for powerdown), read from the run
+folders of the CI run on a clean clone while eight runs shared the eight cores. A whole-stage transient of about
+10 us takes 40 to 65 s, against the plan's 30 s; the wakeup run includes one repeated run.
+
+| Bench | Run | Time |
+|---|---|---|
+| amplify | tt | 64 s |
+| trim | tt sample 1, five transients | 289 s |
+| offset | tt sample 1 | 39 s |
+| settle | tt, 0 C, two transients | 111 s |
+| wakeup | tt, two transients, one of them repeated | 319 s |
+| power | tt | 57 s |
+| powerdown | ff_hot | 16 s |
+| vground | tt | 55 s |
+| noise | tt, two .noise runs | 5 s |
+| loop | tt, 0 C, eight AC runs | 10 s |
+| startup | tt, 0 C | 1 s |
+
+The whole of `.ci/run` took 14 min 56 s of wall time (101 min of CPU) on 8 cores, most of it the signoff
+run's 873 s of simulation. Three runs were repeated by the runner (amplify and trim at ss_cold
+sample 1, wakeup at tt), each finishing at the second setting.
 
 ## Results of the CI run
 
-RESULTS_CI
+All figures are from the schematic, in the `signoff run` of `.ci/run` on a clean clone of the commit that adds
+this record. Each row was judged at tt, ss_cold and ff_hot, at 0 and 85 C where the row asks for it, and over the
+mismatch samples it names.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| gain_error | +-0.15 % | -0.058 % (range -0.058 to +0.057) | ss_cold sample 2 | met |
+| input_offset | +-1 mV | 0.062 mV, mean plus 3 sigma of 16 samples | tt | met |
+| settling | 0.05 % | 0.0010 % | ff_hot, 85 C | met |
+| wakeup | 0.1 % | 0.0016 % | ss_cold | met |
+| powerdown_current | 200 nA | 536 nA | ff_hot | missed, pending |
+| active_power | 270 uW | 165 uW | tt | met |
+| input_noise | 120 uVrms | 90 uVrms, estimate | tt | met |
+| virtual_ground_ratio (stretch) | at least 20 | 129 | tt | met |
+| amplify_typical | 3.97 to 4.03 | 3.9983 | tt | met |
+| amplify_corners | 3.97 to 4.03 | 3.9960 (range 3.9960 to 3.9989) | ss_cold sample 3 | met |
+| ota_stability | 60 deg | 91.7 deg | ff_hot, 85 C | met |
+| cmfb_stability | 45 deg | 89.7 deg | ff_hot, 85 C | met |
+| bias_startup | 3 us | 0.88 us | ss_cold, 85 C | met |
+| model_agreement, sfdr | | not built | | pending |
+| logic rows | | not built | | pending |
+
+The planted fault `startup_sense_net` puts the start-up sense device of the bias on pcas instead of ncas,
+and the faults check of the CI run catches it in the bias_startup row. In a run of the startup bench on a
+patched copy at tt, the reference stayed at zero current at 85 C and read 11.9 us.
 
 ## Outside CI
 
-RESULTS_OUTSIDE
+`make crossings` runs amplify and settle at ss_cold with the input common mode at vcm + 0.1 V and
+vcm - 0.1 V (findings 4 and 12 of the design review), schematic, nominal sample.
+
+| Bench | vcm + 0.1 V | vcm - 0.1 V | Limit |
+|---|---|---|---|
+| amplify gain | 3.9987 | 3.9976 | 3.97 to 4.03 |
+| settle, 0 C | 0.00043 % | 0.00040 % | 0.05 % |
+| settle, 85 C | 0.00013 % | 0.00009 % | 0.05 % |
+
+No crossing missed. The other crossings of the specification (ss at 0 C and 1.32 V, ss at 85 C, ff at 1.08 V
+and 85 C, sf, fs, passives at the opposite corner) are not run yet and stand in `signoff/pending`.
+
+`make codes` runs amplify at tt, nominal sample, at the trim codes of finding 10. The code step is 0.095 % and
+the range -0.71 % to +0.73 %, so the estimated 1.5 fF at t leaves the step within 5 % of 0.1 %.
+
+| Code | 0 | 7 | 8 | 15 |
+|---|---|---|---|---|
+| Gain | 4.0292 | 4.0021 | 3.9983 | 3.9715 |
+| Error | +0.73 % | +0.05 % | -0.04 % | -0.71 % |
+
+![Gain against trim code](trim_codes.png)
