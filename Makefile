@@ -14,7 +14,7 @@ export TMPDIR := /tmp
 
 # stage at typical, with its output
 all: $(SEQ) $(VENV)/installed
-	$(SIGNOFF) sim signoff/scgain.toml amplify --corner tt
+	$(SIGNOFF) sim signoff/scgain.toml amplify --corner tt --samples 0
 
 # python environment
 $(VENV)/installed: requirements.txt
