@@ -53,14 +53,15 @@ folders of the CI run on a clean clone while eight runs shared the eight cores. 
 | loop | tt, 0 C, eight AC runs | 10 s |
 | startup | tt, 0 C | 1 s |
 
-The whole of `.ci/run` took 14 min 56 s of wall time (101 min of CPU) on 8 cores, most of it the signoff
-run's 873 s of simulation. Three runs were repeated by the runner (amplify and trim at ss_cold
+The whole of `.ci/run` took 14 min 17 s of wall time (96 min of CPU) on 8 cores, most of it the signoff
+run's 834 s of simulation, and ended with SIGNOFF OPEN. Three runs were repeated by the runner (amplify and trim at ss_cold
 sample 1, wakeup at tt), each finishing at the second setting.
 
 ## Results of the CI run
 
-All figures are from the schematic, in the `signoff run` of `.ci/run` on a clean clone of the commit that adds
-this record. Each row was judged at tt, ss_cold and ff_hot, at 0 and 85 C where the row asks for it, and over the
+All figures are from the schematic, in the `signoff run` of `.ci/run` on a clean clone with a copy of the
+shared folder beside it; the circuits and benches are those of this landing, and the record was added after
+the run. Each row was judged at tt, ss_cold and ff_hot, at 0 and 85 C where the row asks for it, and over the
 mismatch samples it names.
 
 | Row | Limit | Worst | Where | Status |
