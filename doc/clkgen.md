@@ -114,7 +114,7 @@ Results from the schematic testbench, one run at each corner, 50 % crossings.
 | p1 fall to p2 rise (ns) | 8.73 | 11.59 | 7.78 | >= 5 at ff_hot, < 15 |
 | p2t fall to p1i rise (ns) | 8.85 | 11.78 | 7.88 | >= 5 |
 | p1i fall to p2t rise (ns) | 8.73 | 11.59 | 7.78 | >= 5 |
-| p1e lead before p1 (ns) | 2.83 | 3.67 | 2.78 | 3 to 5 |
+| p1e lead before p1 (ns) | 3.35 | 4.28 | 3.33 | 3 to 5 |
 | p1e rise after p1 rise (ns) | -0.13 | -0.21 | -0.08 | about 0 |
 | p2 fall after clk rise (ns) | 0.89 | 1.41 | 0.63 | > 0 |
 | complement skew, worst (ns) | 0.05 | 0.09 | 0.04 | < 0.3 |
@@ -127,8 +127,9 @@ Results from the schematic testbench, one run at each corner, 50 % crossings.
 | clkgen current, en low (nA) | 6.9 | 0.6 | 244 | <= 40 at ff_hot |
 | seq current, en low (nA) | 4.0 | 0.4 | 200 | |
 
-The lead was measured with a 3 um pull-down and is short of 3 ns at tt and ff_hot. The pull-down is now
-3.6 um long, which lengthens the lead by about a fifth, and this table has not been rerun since.
+The lead row comes from a second run with the 3.6 um pull-down of the netlist; the first, with 3 um, read
+2.78 to 3.67 ns and was short of 3 ns at tt and ff_hot. The other rows are from the first run, and the second
+run repeated the non-overlap and power-down rows within 0.1 ns and 1 nA.
 
 ## Known limitations
 
