@@ -62,3 +62,10 @@ error of -0.056 % and a settling error of 0.0004 %.
 The powerdown bench reads 529 nA at ff_hot against 200 nA. The sequencer's kit cells leak about 200 nA and the
 clock generator 244 nA with en low. The fix is the power-gating header of the plan for the digital part, with
 always-on gates holding enb, the phases and rdy; it is not built yet.
+
+## Noise bench read nonsense device totals
+
+The first noise bench took the per-device integrated noise that ngspice prints after .noise. With the kit's
+OSDI devices these totals read up to 8e5 V, although the total output noise read 122 uV (tt, phase-1
+network). The device spectra themselves add up to the total spectrum at every frequency, so the bench now
+writes the spectra and integrates them itself, and fails when they do not add up to the total within 2 %.
