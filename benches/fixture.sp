@@ -1,6 +1,6 @@
 * scgain stage fixture
 
-.param rsrc=1k cload=1p
+.param rsrc=1k cload=1p cpin=200f
 
 * input common mode, vicmoff moves it for the crossing runs
 .param vicmoff=0 vicm={vdd/2+vicmoff}
@@ -15,15 +15,23 @@ Vhub vhub 0 {vdd}
 XCLKDRV clk clksrc vhub vss sg13g2_buf_2
 Cclk clk 0 300f
 
+* hub enable driver, the same buffer and line as the clock
+XENDRV en ensrc vhub vss sg13g2_buf_2
+Cen en 0 300f
+
 * static trim pins
 Vt3 trim3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 Vt2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 Vt1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 Vt0 trim0 0 {vdd*(code-2*floor(code/2))}
 
-* sensor source impedance
+* sensor source impedance and the input pins
+* Each pin carries its pad, bond and line capacitance. Without it the pin sat behind 1 kOhm
+* with only switch junctions on it, and ngspice stopped on it at clock edges.
 Rinp inpsrc inp {rsrc}
 Rinn innsrc inn {rsrc}
+Cinp inp 0 {cpin}
+Cinn inn 0 {cpin}
 
 * hub ADC input, a side
 Clp outp 0 {cload}

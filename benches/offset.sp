@@ -7,7 +7,7 @@
 .param code=8
 
 * both inputs at vcm
-Ven en 0 PWL(0 0 100n 0 102n {vdd})
+Ven ensrc 0 PWL(0 0 100n 0 102n {vdd})
 Vinp inpsrc 0 {vicm}
 Vinn innsrc 0 {vicm}
 

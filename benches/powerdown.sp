@@ -7,7 +7,7 @@
 .param code=8
 
 * en held low, clk running, 0.2 V across the inputs
-Ven en 0 0
+Ven ensrc 0 0
 Vinp inpsrc 0 {vicm+0.1}
 Vinn innsrc 0 {vicm-0.1}
 

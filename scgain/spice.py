@@ -64,49 +64,25 @@ def deck_body(path, replace=None):
     return "\n".join(lines) + "\n"
 
 
-# Runs of the whole stage stop with "timestep too small" now and then at a digital transition,
-# and pass with another integration setting, so a stopped run is repeated with the next of these.
-ATTEMPTS = [
-    ("10n", ""),
-    ("10n", ".options abstol=1e-12 vntol=1e-6"),
-    ("10n", ".options method=trap"),
-    ("7n", ".options method=trap abstol=1e-12 vntol=1e-6"),
-]
-TRAN = re.compile(r"^(\s*\.?tran\s+)(\S+)(.*)$", re.I | re.M)
-
-
 class StoppedError(SimulationError):
     """ngspice gave up on a time step."""
 
 
-def with_step(body, step):
-    text, count = TRAN.subn(lambda m: f"{m.group(1)}{step}{m.group(3)}", body)
-    return text, count
-
-
 def run(name, body, vdd=None, temp=None, stdcells=True):
-    """Run one deck in the bench folder and return its measured figures."""
+    """Run one deck once in the bench folder and return its measured figures."""
     folder = Path(environment("SIGNOFF_DIR"))
     write_init(folder)
     parts = [f"* {name}", header(vdd, temp), f".include {environment('SIGNOFF_NETLIST')}"]
     if stdcells and "sg13g2_stdcell" not in parts[1]:
         parts.append(f".include {Path(environment('PDK_ROOT')) / STDCELLS}")
-    for attempt, (step, options) in enumerate(ATTEMPTS, 1):
-        text, transients = with_step(body, step)
-        deck = folder / f"{name}_{attempt}.sp"
-        deck.write_text("\n".join(parts[:2] + [options] + parts[2:] + [text]))
-        log = folder / f"{name}_{attempt}.log"
-        print(f"running {name}" + (f" with step {step} {options}" if attempt > 1 else ""),
-              flush=True)
-        with open(log, "w") as out:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
-                                    stderr=subprocess.STDOUT, timeout=1800)
-        try:
-            return parse(log.read_text(errors="replace"), result.returncode, log)
-        except StoppedError as error:
-            if not transients or attempt == len(ATTEMPTS):
-                raise
-            print(f"{name}: {error}; repeating", flush=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(parts + [body]))
+    log = folder / f"{name}.log"
+    print(f"running {name}", flush=True)
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT, timeout=1800)
+    return parse(log.read_text(errors="replace"), result.returncode, log)
 
 
 def parse(text, returncode=0, where="ngspice"):

@@ -48,10 +48,25 @@ def code_gain_ratio(code, reference=MIDDLE_CODE):
     return (1 + (2 * reference - 15) * SHARE) / (1 + (2 * code - 15) * SHARE)
 
 
+def predicted_error(measured, code, reference=MIDDLE_CODE):
+    """Relative gain error at code, for a gain measured at the reference code."""
+    return measured * code_gain_ratio(code, reference) / NOMINAL_GAIN - 1
+
+
 def trim_code(readings, code=MIDDLE_CODE):
-    """Code that brings the gain nearest NOMINAL_GAIN, from readings taken at code."""
+    """Code that brings the gain nearest NOMINAL_GAIN, from readings taken at code.
+
+    A part whose best code still leaves more than half a step is refused, since the
+    trim cannot bring it into its bin.
+    """
     measured = gain(readings)
-    return min(range(CODES), key=lambda k: abs(measured * code_gain_ratio(k, code) - NOMINAL_GAIN))
+    best = min(range(CODES), key=lambda k: abs(predicted_error(measured, k, code)))
+    residual = predicted_error(measured, best, code)
+    if abs(residual) > SHARE:
+        raise TrimError(f"gain {measured:.5f} at code {code} is out of the trim range: "
+                        f"code {best} leaves {100 * residual:+.3f} %, more than half a step "
+                        f"({100 * SHARE:.3f} %)")
+    return best
 
 
 def gain_error_pct(measured):

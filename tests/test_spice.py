@@ -95,20 +95,6 @@ def test_integrated_missing_group_fails():
         noisebench.integrated(vectors, ("xclk.",))
 
 
-def test_with_step_replaces_every_transient():
-    body = ".tran 10n {tedge(10)}\n.control\ntran 10n 13.32u\n.endc\n"
-    text, count = spice.with_step(body, "7n")
-    assert count == 2
-    assert ".tran 7n {tedge(10)}" in text
-    assert "\ntran 7n 13.32u" in text
-
-
-def test_with_step_leaves_other_lines():
-    text, count = spice.with_step(".meas tran vo find v(out) at=1u\n", "7n")
-    assert count == 0
-    assert "at=1u" in text
-
-
 def test_parse_stopped_run():
     text = "doAnalyses: TRAN:  Timestep too small; time = 2.3e-06\ngain = 4.0\n"
     with pytest.raises(spice.StoppedError):

@@ -42,9 +42,27 @@ def test_high_gain_moves_code_up():
     assert trim.trim_code(readings_for(measured)) == 12
 
 
-def test_codes_saturate_at_the_ends():
-    assert trim.trim_code(readings_for(4.2)) == 15
-    assert trim.trim_code(readings_for(3.8)) == 0
+def at_end(code, halfsteps):
+    """Gain at the middle code of a part that code leaves halfsteps half-steps off."""
+    return trim.NOMINAL_GAIN * (1 + halfsteps * trim.SHARE) / trim.code_gain_ratio(code, 8)
+
+
+def test_just_inside_each_end_is_trimmed():
+    assert trim.trim_code(readings_for(at_end(15, 0.9))) == 15
+    assert trim.trim_code(readings_for(at_end(0, -0.9))) == 0
+
+
+def test_just_outside_each_end_is_refused():
+    with pytest.raises(trim.TrimError, match="out of the trim range"):
+        trim.trim_code(readings_for(at_end(15, 1.1)))
+    with pytest.raises(trim.TrimError, match="out of the trim range"):
+        trim.trim_code(readings_for(at_end(0, -1.1)))
+
+
+def test_missing_c2_unit_is_refused():
+    # C2 of four units instead of five reads 25 % high
+    with pytest.raises(trim.TrimError, match="out of the trim range"):
+        trim.trim_code(readings_for(trim.NOMINAL_GAIN * 5 / 4))
 
 
 def test_step_is_a_tenth_of_a_percent():
