@@ -11,10 +11,6 @@ Ven ensrc 0 0
 Vinp inpsrc 0 {vicm+0.1}
 Vinn innsrc 0 {vicm-0.1}
 
-* Turn the sign-off's 10 GOhm node shunts into 1e16 Ohm here, since about 200 of them at vdd
-* would add some 25 nA to the leakage this bench measures.
-.options rshunt=1e16
-
 .tran 10n {tedge(6)}
 .save v(clk) i(vsup) i(vinp) i(vinn)
 

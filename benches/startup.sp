@@ -25,7 +25,6 @@ xpu pd pbias vprb vprb sg13_lv_pmos w=8u l=2u ng=1
 xpc pout pcas pd vprb sg13_lv_pmos w=8u l=2u ng=1
 vmp pout 0 0
 
-.options method=gear reltol=1e-4
 .control
 set num_threads=1
 

@@ -13,23 +13,14 @@ COP outp vss 50f
 CON outn vss 50f
 .ends corewires
 
-* bias line decoupling at the OTA, 0.94 pF each
-* A cascode leaving saturation kicks its gate line, and the bias block drives these lines
-* from 5 uA branches, so the charge is held locally.
-.subckt biasdecap vdd vss nbias pbias ncas pcas
-XDNB nbias vss cap_cmim w=25u l=25u
-XDNC ncas vss cap_cmim w=25u l=25u
-XDPB vdd pbias cap_cmim w=25u l=25u
-XDPC vdd pcas cap_cmim w=25u l=25u
-.ends biasdecap
+* The OTA outputs (otap, otan) are pins of their own, joined to the network's outputs one level up,
+* so that the loop bench can break the loop there. x and cmfb are pins for the loop bench's servos.
+.subckt core vdd vss inp inn outp outn otap otan xp xn cmfb vcm vcmi nbias pbias ncas pcas
++ p1 p1b p1e p1eb p2 p2b p1i p1ib p2t p2tb park parkb enb trim3 trim2 trim1 trim0
 
-.subckt core vdd vss inp inn outp outn vcm vcmi nbias pbias ncas pcas p1 p1b p1e p1eb p2 p2b
-+ p1i p1ib p2t p2tb park parkb enb trim3 trim2 trim1 trim0
-
-XOTA vdd vss xp xn outp outn cmfb pbias pcas ncas nbias ota
+XOTA vdd vss xp xn otap otan cmfb pbias pcas ncas nbias ota
 XCMFB vdd vss outp outn vcm nbias cmfb p1 p1b p2 p2b enb cmfb
 XNET vdd vss inp inn xp xn outp outn vcm vcmi p1 p1b p1e p1eb p2 p2b
 + p1i p1ib p2t p2tb park parkb enb trim3 trim2 trim1 trim0 tp tn capnet
 XW xp xn tp tn outp outn vss corewires
-XD vdd vss nbias pbias ncas pcas biasdecap
 .ends core

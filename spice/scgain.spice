@@ -5,8 +5,16 @@
 XBIAS vdd vss en enb nbias pbias ncas pcas vcm vcmi bias
 XCLK vdd vss clk en run clkg p1 p1b p1e p1eb p2 p2b p1i p1ib p2t p2tb park parkb clkgen
 XSEQ vdd vss clkg en run rdy seq
-XCORE vdd vss inp inn outp outn vcm vcmi nbias pbias ncas pcas p1 p1b p1e p1eb p2 p2b
-+ p1i p1ib p2t p2tb park parkb enb trim3 trim2 trim1 trim0 core
+XCORE vdd vss inp inn outp outn outp outn xp xn cmfb vcm vcmi nbias pbias ncas pcas
++ p1 p1b p1e p1eb p2 p2b p1i p1ib p2t p2tb park parkb enb trim3 trim2 trim1 trim0 core
+
+* bias line decoupling beside the core, 0.94 pF each
+* A cascode leaving saturation kicks its gate line, and the bias block drives these lines
+* from 5 uA branches, so the charge is held locally.
+XDNB nbias vss cap_cmim w=25u l=25u
+XDNC ncas vss cap_cmim w=25u l=25u
+XDPB vdd pbias cap_cmim w=25u l=25u
+XDPC vdd pcas cap_cmim w=25u l=25u
 
 * supply decoupling, 7.5 pF of MIM
 XDEC1 vdd vss cap_cmim w=25u l=25u

@@ -44,6 +44,30 @@ def test_capacitance_known_answer():
     assert caps["c4"] == pytest.approx(unit)
 
 
+def test_device_groups_by_gate_net():
+    ota, switches = noisebench.device_groups(CASES / "core_devices.spice")
+    assert set(ota) == {"xcore.xota.", "xcore.xh.xn.", "xbias."}
+    assert set(switches) == {"xcore.xs1.", "xcore.xinv.", "xcore.xt."}
+
+
+def test_device_groups_match_whole_names():
+    # xcore.xs1 must not take in xcore.xs10's noise
+    vectors = {"frequency": noisebench.np.array([1e4, 1e6]),
+               "onoise_spectrum": noisebench.np.array([5e-9, 5e-9]),
+               "onoise_n.xcore.xs1.nsg13_lv_nmos": noisebench.np.array([3e-9, 3e-9]),
+               "onoise_n.xcore.xs10.nsg13_lv_nmos": noisebench.np.array([4e-9, 4e-9])}
+    band = (1e6 - 1e4) ** 0.5
+    found, _ = noisebench.integrated(vectors, ("xcore.xs1.",))
+    assert found == pytest.approx(3e-9 * band)
+
+
+def test_device_groups_missing_core(tmp_path):
+    broken = tmp_path / "broken.spice"
+    broken.write_text(".subckt bias a b\n.ends bias\n")
+    with pytest.raises(spice.SimulationError):
+        noisebench.device_groups(broken)
+
+
 def test_capacitance_missing_cell(tmp_path):
     broken = tmp_path / "broken.spice"
     broken.write_text(".subckt other a b\n.ends other\n")
@@ -75,8 +99,8 @@ def test_read_raw_not_a_rawfile(tmp_path):
 def test_integrated_splits_groups():
     vectors = spice.read_raw(CASES / "noise.raw")
     band = (1e6 - 1e4) ** 0.5
-    ota, total = noisebench.integrated(vectors, noisebench.OTA_GROUPS)
-    switches, _ = noisebench.integrated(vectors, noisebench.SWITCH_GROUPS)
+    ota, total = noisebench.integrated(vectors, ("xota.",))
+    switches, _ = noisebench.integrated(vectors, ("xnet.",))
     assert ota == pytest.approx(3e-9 * band)
     assert switches == pytest.approx(4e-9 * band)
     assert total == pytest.approx(5e-9 * band)
@@ -86,7 +110,7 @@ def test_integrated_inconsistent_total_fails():
     vectors = spice.read_raw(CASES / "noise.raw")
     vectors["onoise_spectrum"] = vectors["onoise_spectrum"] * 2
     with pytest.raises(spice.SimulationError):
-        noisebench.integrated(vectors, noisebench.OTA_GROUPS)
+        noisebench.integrated(vectors, ("xota.",))
 
 
 def test_integrated_missing_group_fails():
