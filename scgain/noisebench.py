@@ -99,15 +99,15 @@ def network_caps(schematic):
     return caps
 
 
-def device_groups(netlist):
+def device_groups(text):
     """Device paths of the OTA and of the switches, from the gate nets of the core's MOS."""
-    cells = subcircuits(Path(netlist).read_text())
+    cells = subcircuits(text)
     for cell in ("core", "bias"):
         if cell not in cells:
-            raise spice.SimulationError(f"{netlist} has no {cell} cell")
+            raise spice.SimulationError(f"the netlist has no {cell} cell")
     devices = [d for d in flatten(cells, "core", f"{CORE_PATH}.") if d[1] in MOS_MODELS]
     if not devices:
-        raise spice.SimulationError(f"{netlist}: no MOS in the core")
+        raise spice.SimulationError("the netlist has no MOS in the core")
     control = set(CONTROL)
     for _, _, (drain, gate, source, _), _ in devices:
         if gate in TRIM_BITS:
@@ -172,7 +172,11 @@ def run_noise(name, phase, output, core_listed):
 def main():
     temp = float(spice.environment("SIGNOFF_TEMP")) + 273.15
     caps = network_caps(spice.ROOT / "spice/capnet.spice")
-    ota_devices, switch_devices = device_groups(spice.environment("SIGNOFF_NETLIST"))
+    netlist = Path(spice.environment("SIGNOFF_NETLIST")).read_text()
+    core_listed = "core" in subcircuits(netlist)
+    if not core_listed:
+        netlist += (spice.ROOT / "spice/core.spice").read_text()
+    ota_devices, switch_devices = device_groups(netlist)
     c1, c2, c3, c4 = caps["c1"], caps["c2"], caps["c3"], caps["c4"]
     x_weight = (c1 + c2 + CX) / c1
     gain = c1 / c2
@@ -181,7 +185,6 @@ def main():
     frozen = math.sqrt(2 * BOLTZMANN * temp / (c1 + c2 + c3 + c4 + CX)) * x_weight
 
     # OTA noise held on x in phase 1, OTA and switches at the output at the end of phase 2
-    core_listed = "core" in subcircuits(Path(spice.environment("SIGNOFF_NETLIST")).read_text())
     phase1 = run_noise("noise_phase1", 1, "xp,xn", core_listed)
     phase2 = run_noise("noise_phase2", 0, "outp,outn", core_listed)
     ota_x, _ = integrated(phase1, ota_devices)

@@ -45,7 +45,7 @@ def test_capacitance_known_answer():
 
 
 def test_device_groups_by_gate_net():
-    ota, switches = noisebench.device_groups(CASES / "core_devices.spice")
+    ota, switches = noisebench.device_groups((CASES / "core_devices.spice").read_text())
     assert set(ota) == {"xcore.xota.", "xcore.xh.xn.", "xbias."}
     assert set(switches) == {"xcore.xs1.", "xcore.xinv.", "xcore.xt."}
 
@@ -62,10 +62,8 @@ def test_device_groups_match_whole_names():
 
 
 def test_device_groups_missing_core(tmp_path):
-    broken = tmp_path / "broken.spice"
-    broken.write_text(".subckt bias a b\n.ends bias\n")
     with pytest.raises(spice.SimulationError):
-        noisebench.device_groups(broken)
+        noisebench.device_groups(".subckt bias a b\n.ends bias\n")
 
 
 def test_capacitance_missing_cell(tmp_path):
