@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SEQ := build/seq/seq.spice
 
-.PHONY: all seq check test signoff tables crossings codes clean
+.PHONY: all seq check test signoff tables crossings mismatch codes clean
 
 # the command benches run python3 from PATH, so the environment goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -47,13 +47,29 @@ tables: $(VENV)/installed
 	$(PYTHON) tools/sizing.py
 	$(PYTHON) tools/delay_table.py
 
-# input common mode at vcm +- 0.1 V, ss_cold, outside CI
-crossings: $(SEQ)
+# crossings of the corners and the input common mode, outside CI
+CROSS := ss_1v32_0c,ss_1v08_85c,ff_1v08_85c,ff_1v32_0c,sf_1v08_85c,sf_1v32_0c,fs_1v08_85c,fs_1v32_0c,ss_fastpass,ff_slowpass
+CROSS_HOT := ss_1v08_85c,ff_1v08_85c,sf_1v08_85c,fs_1v08_85c,ff_slowpass
+CROSS_JOBS ?= 4
+crossings: $(SEQ) $(VENV)/installed
 	mkdir -p build/crossings
-	for bench in amplify settle; do \
-	  $(SIGNOFF) sim signoff/scgain.toml $$bench --corner ss_cold --samples 0 --at vicmoff=0.1,-0.1 \
-	    | tee build/crossings/$$bench.log; \
-	done
+	$(SIGNOFF) sim signoff/crossings/crossings.toml startup loop amplify settle --corner $(CROSS) \
+	  --samples 0 -j $(CROSS_JOBS) --out build/crossings/corners | tee build/crossings/corners.log
+	$(SIGNOFF) sim signoff/crossings/crossings.toml powerdown --corner $(CROSS_HOT) \
+	  --samples 0 -j $(CROSS_JOBS) --out build/crossings/powerdown | tee build/crossings/powerdown.log
+	$(SIGNOFF) sim signoff/scgain.toml amplify settle --corner ss_cold --samples 0 --at vicmoff=0.1,-0.1 \
+	  -j $(CROSS_JOBS) --out build/crossings/vicm | tee build/crossings/vicm.log
+
+# trim over 8 samples at each corner and offset over 48 at tt, outside CI
+MISMATCH_JOBS ?= 6
+mismatch: $(SEQ) $(VENV)/installed
+	mkdir -p build/mismatch
+	$(SIGNOFF) sim signoff/scgain.toml trim --corner tt,ss_cold,ff_hot --samples 8 \
+	  -j $(MISMATCH_JOBS) --out build/mismatch/trim > build/mismatch/trim.log
+	$(SIGNOFF) sim signoff/scgain.toml offset --corner tt --samples 48 \
+	  -j $(MISMATCH_JOBS) --out build/mismatch/offset > build/mismatch/offset.log
+	$(PYTHON) -m scgain.mismatch build/mismatch/trim/spec/values.csv gain_error % | tee build/mismatch/trim.md
+	$(PYTHON) -m scgain.mismatch build/mismatch/offset/spec/values.csv input_offset mV | tee build/mismatch/offset.md
 
 # gain at the trim codes 0, 7, 8 and 15, tt, outside CI
 codes: $(SEQ)

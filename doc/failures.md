@@ -33,17 +33,18 @@ decoupling. The clk pin was driven from an ideal source through 100 Ohm, a stiff
 at clock edges in about one of ten mismatch samples with any tolerance set, so the fixture now drives the pin
 from a kit buffer (sg13g2_buf_2) on the supply, with 300 fF of line; sixteen offset samples that lost two runs
 before all finished. A charge tolerance of 1e-15, taken over from the first clock generator's bench, failed two of sixteen
-offset samples at the third clock edge; the kit's default of 1e-14 passed the same samples and ran faster. The
-sign-off options are now gear integration at reltol 5e-4 with abstol 1e-11, vntol 1e-5 and rshunt 1e10. rshunt
-puts 10 GOhm from every node to ground, 24 pA at x, and the powerdown bench raises it to 1e16 Ohm because
-there it would add about 25 nA.
+offset samples at the third clock edge; the kit's default of 1e-14 passed the same samples and ran faster.
 
 Even so, about one whole-stage run in ten still stopped, at the rise of en or at a flip-flop transition of the
-sequencer, and the same run finished with any small change of the integration settings (one ss_cold mismatch
-sample stopped at three maximum steps and finished with the kit's default abstol and vntol, or with
-trapezoidal integration). The whole-stage benches therefore run through `scgain.deckbench`, and the trim bench
-through the same `scgain.spice.run`, which repeats a stopped run with the next of four settings and prints that
-it did: the kit's default abstol and vntol, then trapezoidal integration, then both with a 7 ns maximum step.
+sequencer, and a runner of the project's own repeated each stopped run with other integration settings. A plain
+40 us wake-up deck at tt then stopped at a clk edge with "trouble with node inp": the input pin sat behind the
+1 kOhm source with nothing on it but switch junctions, a stiff node like the clk pin before it. A retried CI run
+named the clock driver's inner node at the rise of en, which the fixture drove from an ideal source. The cause
+in both is a pin without the capacitance that every real pin has. The fixture now puts 200 fF of pad, bond and
+line on each input pin and drives en from the same kit buffer and 300 fF line as clk. The runner is gone: signoff
+runs every whole-stage bench as a plain deck with one set of options (gear, reltol 5e-4, abstol 1e-11, vntol
+1e-5, rshunt 1e12), and a run that stops is a failed check. rshunt is 1 TOhm so that it adds under 1 nA to the
+power-down current, and the powerdown and startup decks no longer set options of their own.
 
 ## OTA cascodes out of saturation on the real bias
 
