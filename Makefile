@@ -31,11 +31,19 @@ $(SEQ): rtl/seq.sv tools/synth_seq.sh tools/seq_spice.py $(VENV)/installed
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(SEQ)
-	@status=0; for config in $(CONFIGS); do \
+# every configuration side by side, so the one-thread layout checks overlap the simulations
+signoff: $(SEQ) layout
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config (log build/logs/$$name.log)"; \
+	  $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	status=0; for entry in $$pids; do \
+	  pid=$${entry%%:*}; name=$${entry#*:}; \
+	  wait $$pid || status=1; \
+	  echo "== $$name"; cat build/logs/$$name.log; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

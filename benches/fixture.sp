@@ -9,14 +9,23 @@
 Vsup vdd 0 {vdd}
 Vgnd vss 0 0
 
-* hub clock driver, a kit buffer on the hub's own supply, with its line and the pin
-* A resistor from the ideal source made the pin a stiff node on which ngspice stopped at clock edges.
-Vhub vhub 0 {vdd}
-XCLKDRV clk clksrc vhub vss sg13g2_buf_2
-Cclk clk 0 300f
+* hub driver: a two-stage buffer with the wiring capacitance of a drawn cell
+* The kit cell's schematic has none on its inner node, and ngspice stopped there at clock edges
+* (timestep too small at xclkdrv.net1, two of thirty crossing transients).
+.subckt hubdrv y a vdd vss
+XN0 mid a vss vss sg13_lv_nmos w=0.64u l=0.13u
+XP0 mid a vdd vdd sg13_lv_pmos w=1u l=0.13u
+XN1 y mid vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2
+XP1 y mid vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2
+Cmid mid vss 2f
+Cy y vss 2f
+.ends hubdrv
 
-* hub enable driver, the same buffer and line as the clock
-XENDRV en ensrc vhub vss sg13g2_buf_2
+* hub clock and enable drivers on the hub's own supply, with their lines
+Vhub vhub 0 {vdd}
+XCLKDRV clk clksrc vhub vss hubdrv
+Cclk clk 0 300f
+XENDRV en ensrc vhub vss hubdrv
 Cen en 0 300f
 
 * static trim pins

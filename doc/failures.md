@@ -70,3 +70,13 @@ The first noise bench took the per-device integrated noise that ngspice prints a
 OSDI devices these totals read up to 8e5 V, although the total output noise read 122 uV (tt, phase-1
 network). The device spectra themselves add up to the total spectrum at every frequency, so the bench now
 writes the spectra and integrates them itself, and fails when they do not add up to the total within 2 %.
+
+## Crossing runs stopped inside the hub's clock buffer
+
+Two of thirty crossing transients (amplify at ss, 1.08 V, 85 C and settle at ff, 1.32 V, 0 C) stopped with
+"timestep too small" on the inner node of the fixture's clock buffer, half a nanosecond after a clock edge.
+The fixture used the kit's sg13g2_buf_2, whose schematic carries no wiring capacitance on its inner node, so
+that node was driven through a bare gate while the output's Miller charge kicked it. Any change of the
+integration settings let the same run finish, so the settings were left alone and the node was given what a
+drawn cell has: the fixture's clk and en drivers are now a two-stage buffer of the same sizes with 2 fF on the
+inner node and on the output. Both runs then finished at their first try with unchanged figures.
