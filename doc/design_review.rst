@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work and again after its first revision. The table keeps the fatal and
 serious findings with the fix that the design carries and the test or run that covers each. The cases of the
-second review of the plan follow it, numbered R1 to R4.
+second review of the plan follow it, numbered R1 to R4, and the findings of the review of the first landing,
+numbered L1 to L7.
 
 .. list-table::
    :header-rows: 1
@@ -91,3 +92,46 @@ second review of the plan follow it, numbered R1 to R4.
      - serious
      - clk high is phase 1, the ADC samples on the rising clk edge, and p2 falls after that edge.
      - every bench samples on the rising edge of the clk pin and steps its input from it
+   * - L1
+     - Holders keeping the phase lines high while the clock generator's supply is gated would feed the gated rail
+       back through each driver's PMOS and well, so the power-down current would stay near 536 nA.
+     - fatal
+     - Only gates cross the boundary: the last stage of every phase line and of rdy is an always-on gate forcing
+       its held value, with its off side stacked or long.
+     - powerdown row at ff_hot; the bench prints the gated rail, the holder current and the input current
+   * - L2
+     - The gated sequencer would power up unreset, and the state rdy = 1, run = 0, count = 3 never left.
+     - fatal
+     - An always-on power-good resets the sequencer and releases the holders, and every state of rtl/seq.sv
+       converges.
+     - powerup bench (gated rail from 0 V, rdy preset high, both en timings)
+   * - L3
+     - A runner of the project's own repeated runs that ngspice stopped on with other integration settings.
+     - serious
+     - Plain decks run by signoff with one set of options. The stops were removed at their cause, pins and
+       driver nodes without capacitance (doc/failures.md).
+     - every row in CI and every crossing run at its first try
+   * - L4
+     - The trim returned an end code for a part it could not trim, and assumed 1.5 fF of wiring at t.
+     - serious
+     - A part whose best code leaves more than half a step is refused; the step model takes Ct from the
+       extraction.
+     - tests/test_trim.py, just inside and outside each end of the range and with a C2 unit missing
+   * - L5
+     - The loop bench broke the loop with sources inside the core and the noise bench read instance names,
+       which a flat extraction does not keep.
+     - serious
+     - The OTA outputs are core pins of their own (otap, otan), joined to the network's outputs one level up;
+       x and cmfb are labelled core pins; the noise bench groups devices by their gate nets.
+     - ota_stability in signoff/core.toml on the extracted core; cmfb_stability and input_noise on the extraction
+   * - L6
+     - Extraction and the one-thread layout checks could push CI past 30 minutes.
+     - serious
+     - The configurations run side by side, and each bench's time is recorded.
+     - CI wall time in doc/verification.md
+   * - L7
+     - Three runners of the project's own kept corner tables beside the configuration.
+     - minor
+     - The stage runner is gone. The OTA and clock generator block benches become plain decks with the model,
+       which uses them.
+     - not covered yet; listed in signoff/pending
