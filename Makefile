@@ -6,14 +6,14 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SEQ := build/seq/seq.spice
 
-.PHONY: all seq check test signoff tables crossings mismatch codes clean
+.PHONY: all seq layout rules check test signoff tables crossings mismatch codes clean
 
 # the command benches run python3 from PATH, so the environment goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
 # stage at typical, with its output
-all: $(SEQ) $(VENV)/installed
+all: $(SEQ) $(LAYOUT) $(VENV)/installed
 	$(SIGNOFF) sim signoff/scgain.toml amplify --corner tt --samples 0
 
 # python environment
@@ -27,6 +27,19 @@ seq: $(SEQ)
 $(SEQ): rtl/seq.sv tools/synth_seq.sh tools/seq_spice.py $(VENV)/installed
 	sh tools/synth_seq.sh rtl/seq.sv build/seq
 	$(PYTHON) tools/seq_spice.py build/seq/seq.json $@
+
+# core layout from the kit PCells, and its picture
+LAYOUT := build/layout/core.gds
+layout: $(LAYOUT)
+$(LAYOUT): layout/core.py layout/amp.py layout/capnet.py layout/drawing.py layout/pcells.py $(VENV)/installed
+	$(PYTHON) layout/core.py
+
+# the project's own LU.b and wide-line spacing check on the drawn core
+rules: $(LAYOUT)
+	$(PYTHON) -m scgain.rules $(LAYOUT)
+
+doc/core_layout.png: $(LAYOUT) layout/plot.py
+	$(PYTHON) layout/plot.py $(LAYOUT) core $@
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
@@ -48,7 +61,7 @@ signoff: $(SEQ) layout
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # what CI runs
-check: $(SEQ) test signoff
+check: $(SEQ) test rules signoff
 
 # device and delay tables for sizing, outside CI
 tables: $(VENV)/installed

@@ -14,7 +14,8 @@ Vinp inpsrc 0 {vicm+0.045}
 Vinn innsrc 0 {vicm-0.045}
 
 * C3 outer plates start at opposite rails
-.ic v(xdut.xcore.xnet.c3p)={vdd*c3high} v(xdut.xcore.xnet.c3n)={vdd*(1-c3high)}
+* the extraction names the network's C3 outer-plate nets xnet_c3p and xnet_c3n
+.ic v(xdut.xcore.xnet_c3p)={vdd*c3high} v(xdut.xcore.xnet_c3n)={vdd*(1-c3high)}
 
 .save v(outp) v(outn) v(clk) v(rdy)
 
