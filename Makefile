@@ -6,14 +6,14 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SEQ := build/seq/seq.spice
 
-.PHONY: all seq layout rules check test signoff tables crossings mismatch codes clean
+.PHONY: all seq layout extraction rules check test signoff tables crossings mismatch codes clean
 
 # the command benches run python3 from PATH, so the environment goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
 # stage at typical, with its output
-all: $(SEQ) $(LAYOUT) $(VENV)/installed
+all: $(SEQ) $(EXTRACTED) $(VENV)/installed
 	$(SIGNOFF) sim signoff/scgain.toml amplify --corner tt --samples 0
 
 # python environment
@@ -34,6 +34,13 @@ layout: $(LAYOUT)
 $(LAYOUT): layout/core.py layout/amp.py layout/capnet.py layout/drawing.py layout/pcells.py $(VENV)/installed
 	$(PYTHON) layout/core.py
 
+# Magic's extraction of the core, with its parallel fingers merged for simulation speed
+EXTRACTED := build/extracted/core_merged.spice
+extraction: $(EXTRACTED)
+$(EXTRACTED): $(LAYOUT) scgain/extraction.py
+	$(SIGNOFF) extract signoff/core.toml core -D core_netlist=
+	$(PYTHON) -m scgain.extraction build/extracted/core.spice $@
+
 # the project's own LU.b and wide-line spacing check on the drawn core
 rules: $(LAYOUT)
 	$(PYTHON) -m scgain.rules $(LAYOUT)
@@ -45,7 +52,7 @@ test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
 # every configuration side by side, so the one-thread layout checks overlap the simulations
-signoff: $(SEQ) layout
+signoff: $(SEQ) $(EXTRACTED)
 	@mkdir -p build/logs; pids=""; \
 	for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -72,7 +79,7 @@ tables: $(VENV)/installed
 CROSS := ss_1v32_0c,ss_1v08_85c,ff_1v08_85c,ff_1v32_0c,sf_1v08_85c,sf_1v32_0c,fs_1v08_85c,fs_1v32_0c,ss_fastpass,ff_slowpass
 CROSS_HOT := ss_1v08_85c,ff_1v08_85c,sf_1v08_85c,fs_1v08_85c,ff_slowpass
 CROSS_JOBS ?= 4
-crossings: $(SEQ) $(VENV)/installed
+crossings: $(SEQ) $(EXTRACTED) $(VENV)/installed
 	mkdir -p build/crossings
 	$(SIGNOFF) sim signoff/crossings/crossings.toml startup loop amplify settle --corner $(CROSS) \
 	  --samples 0 -j $(CROSS_JOBS) --out build/crossings/corners | tee build/crossings/corners.log
@@ -83,7 +90,7 @@ crossings: $(SEQ) $(VENV)/installed
 
 # trim over 8 samples at each corner and offset over 48 at tt, outside CI
 MISMATCH_JOBS ?= 6
-mismatch: $(SEQ) $(VENV)/installed
+mismatch: $(SEQ) $(EXTRACTED) $(VENV)/installed
 	mkdir -p build/mismatch
 	$(SIGNOFF) sim signoff/scgain.toml trim --corner tt,ss_cold,ff_hot --samples 8 \
 	  -j $(MISMATCH_JOBS) --out build/mismatch/trim > build/mismatch/trim.log
@@ -93,7 +100,7 @@ mismatch: $(SEQ) $(VENV)/installed
 	$(PYTHON) -m scgain.mismatch build/mismatch/offset/spec/values.csv input_offset mV | tee build/mismatch/offset.md
 
 # gain at the trim codes 0, 7, 8 and 15, tt, outside CI
-codes: $(SEQ)
+codes: $(SEQ) $(EXTRACTED)
 	mkdir -p build/codes
 	$(SIGNOFF) sim signoff/scgain.toml amplify --corner tt --samples 0 --at code=0,7,8,15 --out build/codes/signoff \
 	  | tee build/codes/amplify.log
