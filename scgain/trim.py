@@ -7,9 +7,11 @@ CODES = 16
 MIDDLE_CODE = 8
 
 # one trim unit through Cser, as a share of C2
-UNIT_FF = 5.04
-SERIES_FF = 5.04
-TRIM_WIRE_FF = 1.5
+# The wiring at t is that of the extracted core (make extraction, net tp): 9.35 fF to ground and
+# the static lines (Ct), 0.70 fF to x beside Cser, and 3.86 fF to the group plates beside the units.
+UNIT_FF = 5.04 + 3.86 / 15
+SERIES_FF = 5.04 + 0.70
+TRIM_WIRE_FF = 9.35
 C2_FF = 5 * 125.7
 SHARE = UNIT_FF * SERIES_FF / (SERIES_FF + 15 * UNIT_FF + TRIM_WIRE_FF) / C2_FF
 
