@@ -31,13 +31,8 @@ Vt2 trim2 0 0
 Vt1 trim1 0 0
 Vt0 trim0 0 0
 
-XBIAS vdd vss en enb nbias pbias ncas pcas vcm vcmi bias
 XCORE vdd vss inp inn outp outn otap otan xp xn cmfb vcm vcmi nbias pbias ncas pcas
 + p1 p1b p1e p1eb p2 p2b p1i p1ib p2t p2tb park parkb enb trim3 trim2 trim1 trim0 core
-XDNB nbias vss cap_cmim w=25u l=25u
-XDNC ncas vss cap_cmim w=25u l=25u
-XDPB vdd pbias cap_cmim w=25u l=25u
-XDPC vdd pcas cap_cmim w=25u l=25u
 Clp outp 0 1p
 Cln outn 0 1p
 

@@ -119,7 +119,7 @@ def device_groups(text):
 
 
 def noise_deck(phase, output, raw, core_listed):
-    body = spice.deck_body("benches/network.sp", {"ph1": phase})
+    body = spice.deck_body("benches/network.sp", {"ph1": phase}) + spice.deck_body("benches/stage_bias.sp")
     # the schematic core sits one level above the listed blocks; a drawn core is listed itself
     above = "" if core_listed else ".include spice/core.spice\n"
     return (above + body + f"""
