@@ -135,3 +135,31 @@ numbered L1 to L7.
      - The stage runner is gone. The OTA and clock generator block benches become plain decks with the model,
        which uses them.
      - not covered yet; listed in signoff/pending
+   * - D1
+     - Found while drawing: the drawn x node carries about 85 fF of wiring a side against the 20 fF estimate,
+       and each C2 unit about 0.09 fF more than a C1 unit, so the extracted gain at tt sits 0.05 % below the
+       schematic's.
+     - minor
+     - None needed: the offset is static and inside the trim range, and the trim's step model takes Ct from the
+       extraction.
+     - amplify and trim rows on the extracted core; comparison in doc/verification.md
+   * - D2
+     - Found while drawing: C3 and C4 of a side cannot share the array centre, since a five-unit group has no
+       centroid on a 10 x 10 grid; their common centroid sits 38 um from it.
+     - minor
+     - C3 and C4 of each side share one centroid, so a linear gradient still cancels in their ratio, and the two
+       sides are point-symmetric. The ratio only sets the phase-1 prediction, which phase 2 corrects.
+     - gain_error over mismatch (make mismatch)
+   * - D3
+     - Found while drawing: the CMFB's load on each output is 149 fF drawn at typical capacitance, and above
+       150 fF at the slow capacitor corner even on the schematic.
+     - minor
+     - None: 150 fF is a budget of the plan, not a row; the settling and stability rows carry the real load.
+     - settle and loop rows on the extracted core at every corner
+   * - D4
+     - Found while drawing: Magic extracts each finger as a device, which made a whole-stage transient 1.6 times
+       slower than the schematic's.
+     - serious
+     - The stage simulates Magic's extraction with the parallel fingers of each device merged (scgain.extraction),
+       which signoff checks against the schematic.
+     - CI wall time in doc/verification.md; tests/test_extraction.py
