@@ -49,9 +49,23 @@ def write_init(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def deck_body(path, replace=None):
-    """A project deck without its title, with parameter lines replaced."""
-    lines = (ROOT / path).read_text().splitlines()[1:]
+INCLUDE_CELL = re.compile(r"^\s*\.include\s+spice/(\w+)\.spice\s*$", re.I)
+
+
+def listed_cells():
+    """Subcircuits that signoff supplies in its netlist."""
+    text = Path(environment("SIGNOFF_NETLIST")).read_text()
+    return set(re.findall(r"^\s*\.subckt\s+(\S+)", text, re.I | re.M))
+
+
+def deck_body(path, replace=None, listed=()):
+    """A project deck without its title, with parameter lines replaced.
+
+    A deck's own include of a block that signoff supplies (a drawn block's extraction) is left
+    out, as signoff leaves it out of a plain deck.
+    """
+    lines = [line for line in (ROOT / path).read_text().splitlines()[1:]
+             if not (INCLUDE_CELL.match(line) and INCLUDE_CELL.match(line).group(1) in listed)]
     for name, value in (replace or {}).items():
         pattern = re.compile(rf"^(\s*\.param\s+.*\b{name}\s*=\s*)([^\s]+)(.*)$")
         for i, line in enumerate(lines):

@@ -17,7 +17,7 @@ def readings(figures):
 
 
 def measure(name, code, vdd, temp):
-    body = spice.deck_body(DECK, {"code": code})
+    body = spice.deck_body(DECK, {"code": code}, listed=spice.listed_cells())
     return readings(spice.run(name, body, vdd=vdd, temp=temp))
 
 

@@ -121,3 +121,21 @@ def test_parse_stopped_run():
     text = "doAnalyses: TRAN:  Timestep too small; time = 2.3e-06\ngain = 4.0\n"
     with pytest.raises(spice.StoppedError):
         spice.parse(text)
+
+
+def test_deck_body_leaves_out_listed_blocks(tmp_path, monkeypatch):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.include spice/scgain.spice\n.include spice/core.spice\nR1 a 0 1k\n")
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    body = spice.deck_body("deck.sp", listed={"core"})
+    assert ".include spice/core.spice" not in body
+    assert ".include spice/scgain.spice" in body
+    assert "R1 a 0 1k" in body
+    assert ".include spice/core.spice" in spice.deck_body("deck.sp", listed={"ota"})
+
+
+def test_listed_cells_from_netlist(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt core a b\n.ends core\n.SUBCKT bias c d\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert spice.listed_cells() == {"core", "bias"}
