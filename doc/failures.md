@@ -62,7 +62,7 @@ error of -0.056 % and a settling error of 0.0004 %.
 
 The powerdown bench reads 529 nA at ff_hot against 200 nA. The sequencer's kit cells leak about 200 nA and the
 clock generator 244 nA with en low. The fix is the power-gating header of the plan for the digital part, with
-always-on gates holding enb, the phases and rdy; it is not built yet.
+always-on gates holding the phases and rdy. Its first build is described below.
 
 ## Noise bench read nonsense device totals
 
@@ -71,12 +71,56 @@ OSDI devices these totals read up to 8e5 V, although the total output noise read
 network). The device spectra themselves add up to the total spectrum at every frequency, so the bench now
 writes the spectra and integrates them itself, and fails when they do not add up to the total within 2 %.
 
-## Crossing runs stopped inside the hub's clock buffer
+## Transients stopped at clock edges at ss_cold
 
-Two of thirty crossing transients (amplify at ss, 1.08 V, 85 C and settle at ff, 1.32 V, 0 C) stopped with
-"timestep too small" on the inner node of the fixture's clock buffer, half a nanosecond after a clock edge.
-The fixture used the kit's sg13g2_buf_2, whose schematic carries no wiring capacitance on its inner node, so
-that node was driven through a bare gate while the output's Miller charge kicked it. Any change of the
-integration settings let the same run finish, so the settings were left alone and the node was given what a
-drawn cell has: the fixture's clk and en drivers are now a two-stage buffer of the same sizes with 2 fF on the
-inner node and on the output. Both runs then finished at their first try with unchanged figures.
+Whole-stage transients stopped with "timestep too small" within about a nanosecond of a clock edge. The node
+that ngspice names is the first non-converged node in netlist order, so it is always a bench node (the clock
+driver's inner node, clk, inp, outp or rdy) and says little about where the iteration fails. Two of thirty
+crossing transients stopped with the kit's sg13g2_buf_2 as the clock driver, and a buffer with 2 fF on its
+inner node moved the stop without removing it. The amplify bench was then run over sixteen mismatch samples at
+ss_cold (1.08 V, 0 C) for each change below, on the extracted core unless stated.
+
+| Change | Runs stopped of 16 |
+|---|---|
+| sign-off options (gear, reltol 5e-4, abstol 1e-11, vntol 1e-5, rshunt 1e12) | 3 |
+| the same on the schematic core | 3 |
+| reltol 1e-4 | 4 of 13 finished |
+| KLU solver | 3 |
+| abstol 1e-9 | 3 |
+| the kit's default abstol and vntol | 4 |
+| maximum time step 1 ns | 4 of 13 finished |
+| clk and en driven by ideal sources | 2 of 12 finished |
+| clk and en from one inverter | 4 |
+| clk and en from the kit's sg13g2_buf_2 | 3 |
+
+The stops depend on the sample more than on any setting: sample 5 stopped in six of the eight variants, each
+time at a different clock edge. No ff_hot sample of the same sets stopped.
+
+The cause is the time-step control. With ngspice's default truncation tolerance (trtol 7) the step grows
+across the clock edges until the charge on the capacitor network is integrated coarsely: the same sixteen
+samples read gains up to 0.13 % apart from the converged value (sample 4: 3.99256 against 3.99791), which
+trtol 1, 2 and 3 agree on within 0.0002 %. The stops come at the same edges. The table continues with the
+truncation tolerance alone changed.
+
+| trtol | Runs stopped | Gain of samples 1 and 4 | Mean analysis time |
+|---|---|---|---|
+| 7 (default) | 3 of 16 | 3.99748, 3.99256 | 62 s |
+| 3 | 1 of 16 | 3.99437, 3.99791 | 76 s |
+| 2 | 0 of 16 | 3.99438, 3.99791 | 97 s |
+| 1 | 0 of 20 | 3.99439, 3.99792 | 107 s |
+
+The sign-off options now set trtol 2. The gain and settling figures of earlier records were made at trtol 7
+and carry errors of that size.
+
+## Power gating stopped every transient at the rail ramp
+
+A header for the clock generator and the sequencer was built and simulated: two stacked PMOS devices on a
+gated rail with 1.9 pF of MIM, an always-on NAND or NOR as the last stage of every phase line and of rdy,
+forcing the parked state with its off side stacked, a rail detector with two delay stages as power-good, and
+the sequencer reset from en AND power-good. The power-down bench read 136 nA at ff_hot (against 536 nA), the
+input current 0.45 nA with 0.2 V across the inputs and the held phase complements within 1.5 uV of the rail.
+Every transient that raised en, however, stopped with "timestep too small" 20 to 35 ns after en, as the gated
+rail passed 0.35 to 0.55 V and most gated gates sat at their switching threshold together. Rail ramp rate,
+rail capacitor, header strength and the power-good circuit moved the stop without removing it at all three
+corners, and trtol 2 did not remove it either. The header is therefore not in the stage, and the power-down
+row stays open. The sequencer's RTL change that makes every state converge went in on its own.
