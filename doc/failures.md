@@ -78,9 +78,9 @@ that ngspice names is the first non-converged node in netlist order, so it is al
 driver's inner node, clk, inp, outp or rdy) and says little about where the iteration fails. Two of thirty
 crossing transients stopped with the kit's sg13g2_buf_2 as the clock driver, and a buffer with 2 fF on its
 inner node moved the stop without removing it. The amplify bench was then run over sixteen mismatch samples at
-ss_cold (1.08 V, 0 C) for each change below, on the extracted core unless stated.
+ss_cold (1.08 V, 0 C) for each change below (seventeen runs with the nominal one), on the extracted core unless stated.
 
-| Change | Runs stopped of 16 |
+| Change | Runs stopped of 17 |
 |---|---|
 | sign-off options (gear, reltol 5e-4, abstol 1e-11, vntol 1e-5, rshunt 1e12) | 3 |
 | the same on the schematic core | 3 |
@@ -104,10 +104,10 @@ truncation tolerance alone changed.
 
 | trtol | Runs stopped | Gain of samples 1 and 4 | Mean analysis time |
 |---|---|---|---|
-| 7 (default) | 3 of 16 | 3.99748, 3.99256 | 62 s |
-| 3 | 1 of 16 | 3.99437, 3.99791 | 76 s |
-| 2 | 0 of 16 | 3.99438, 3.99791 | 97 s |
-| 1 | 0 of 20 | 3.99439, 3.99792 | 107 s |
+| 7 (default) | 3 of 17 | 3.99748, 3.99256 | 62 s |
+| 3 | 1 of 17 | 3.99437, 3.99791 | 76 s |
+| 2 | 0 of 17 | 3.99438, 3.99791 | 97 s |
+| 1 | 0 of 21 | 3.99439, 3.99792 | 107 s |
 
 The sign-off options now set trtol 2. The gain and settling figures of earlier records were made at trtol 7
 and carry errors of that size.
