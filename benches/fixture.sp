@@ -9,9 +9,7 @@
 Vsup vdd 0 {vdd}
 Vgnd vss 0 0
 
-* hub driver: a two-stage buffer with the wiring capacitance of a drawn cell
-* The kit cell's schematic has none on its inner node, and ngspice stopped there at clock edges
-* (timestep too small at xclkdrv.net1, two of thirty crossing transients).
+* hub driver: a two-stage buffer of the kit's buf_2 sizes, with the wiring capacitance of a drawn cell
 .subckt hubdrv y a vdd vss
 XN0 mid a vss vss sg13_lv_nmos w=0.64u l=0.13u
 XP0 mid a vdd vdd sg13_lv_pmos w=1u l=0.13u

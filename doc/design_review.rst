@@ -83,10 +83,10 @@ numbered L1 to L7.
      - A power-gated fallback with the phase lines decaying to 0 V would short the inputs through the PMOS
        switches.
      - serious
-     - Not built yet. The power-down current is over its limit, so the header will be needed, and its always-on
-       gates must then hold every phase line and its complement in the phase-2 state and rdy low. Until then
-       clkgen stays powered and holds phase 2 with both tie switches open.
-     - input current at 0.2 V differential in the powerdown bench
+     - The stage is not power-gated (see L1), so the clock generator stays powered and holds phase 2 with both tie
+       switches open in power-down. A header must hold every phase line and complement in the phase-2 state and
+       rdy low with always-on gates, as the one built did.
+     - powerdown bench: input current with 0.2 V across the inputs, row powerdown_input_current (at most 10 nA)
    * - R4
      - No clk edge was assigned to the phases, so the ADC might sample the prediction.
      - serious
@@ -96,20 +96,23 @@ numbered L1 to L7.
      - Holders keeping the phase lines high while the clock generator's supply is gated would feed the gated rail
        back through each driver's PMOS and well, so the power-down current would stay near 536 nA.
      - fatal
-     - Only gates cross the boundary: the last stage of every phase line and of rdy is an always-on gate forcing
-       its held value, with its off side stacked or long.
-     - powerdown row at ff_hot; the bench prints the gated rail, the holder current and the input current
+     - A header whose last stages are always-on gates (off side stacked, only gates across the boundary) was built
+       and read 136 nA, but every transient that ramps its rail stopped in ngspice, so it is not in the stage
+       (doc/failures.md). The stage stays ungated, so no line is held by a holder, and the row stays open.
+     - powerdown row at ff_hot (pending); the bench prints the input current at 0.2 V, with a row of its own
    * - L2
      - The gated sequencer would power up unreset, and the state rdy = 1, run = 0, count = 3 never left.
      - fatal
-     - An always-on power-good resets the sequencer and releases the holders, and every state of rtl/seq.sv
-       converges.
-     - powerup bench (gated rail from 0 V, rdy preset high, both en timings)
+     - rtl/seq.sv converges from every state: the count saturates, rdy follows run, and the reset has a port of
+       its own for a power-good. The always-on power-good comes with the header.
+     - not covered by a bench yet: the transistor power-up bench comes with the header, the logic bench with the
+       sequencer's verification (both in signoff/pending)
    * - L3
      - A runner of the project's own repeated runs that ngspice stopped on with other integration settings.
      - serious
-     - Plain decks run by signoff with one set of options. The stops were removed at their cause, pins and
-       driver nodes without capacitance (doc/failures.md).
+     - Plain decks run by signoff with one set of options. Pins got their capacitance, and the stops at ss_cold
+       clock edges were traced to the truncation tolerance, which also left the gain 0.13 % unconverged; the
+       options set trtol 2 (doc/failures.md).
      - every row in CI and every crossing run at its first try
    * - L4
      - The trim returned an end code for a part it could not trim, and assumed 1.5 fF of wiring at t.
