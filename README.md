@@ -65,18 +65,21 @@ The rows that are not met or not built are listed in `signoff/pending`, with the
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the machine, with ngspice 45, Yosys with
-read_slang, the IHP SG13G2 kit under `PDK_ROOT`, make and Python 3 (numpy, scipy, pytest, matplotlib from
-`requirements.txt`). `signoff run` prints one verdict as its last line, and only SIGNOFF PASS is signed off.
+read_slang, KLayout (for the kit's PCells), the IHP SG13G2 kit under `PDK_ROOT`, make and Python 3 (numpy,
+scipy, pytest, matplotlib, gdstk and klayout from `requirements.txt`). `signoff run` prints one verdict as its last line, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | synthesises the sequencer and runs the stage at typical (the amplify bench), printing its figures |
-| `make check` | what `.ci/run` calls: the sequencer netlist, the pytest tests, `signoff run` on each configuration in `signoff/`, and the pending list |
+| `make` | synthesises the sequencer, draws and extracts the core, and runs the stage at typical (the amplify bench), printing its figures |
+| `make check` | what `.ci/run` calls: the sequencer netlist, the core layout and its extraction, the pytest tests, the project's own layout rule check, `signoff run` on each configuration in `signoff/` side by side, and the pending list |
+| `make layout`, `make extraction` | the core GDS in `build/layout/` from `layout/core.py`, and its extraction in `build/extracted/` |
+| `make rules` | the project's own LU.b and wide-line spacing check on the drawn core |
 | `make tables` | the gm/ID, switch-resistance and inverter delay tables under `doc/sizing/`, outside CI |
-| `make crossings` | amplify and settle at ss_cold with the input common mode at vcm + 0.1 V and vcm - 0.1 V, outside CI |
+| `make crossings` | startup, loop, amplify and settle at ten crossing corners, powerdown at the hot ones, and amplify and settle at ss_cold with the input common mode at vcm + 0.1 V and vcm - 0.1 V, outside CI |
+| `make mismatch` | the trim bench over 8 samples at each corner and the offset bench over 48 samples at tt, with their statistics, outside CI |
 | `make codes` | the gain at the trim codes 0, 7, 8 and 15 at tt, outside CI |
 
 You can run one bench at one corner while you work, for example
@@ -87,9 +90,10 @@ You can run one bench at one corner while you work, for example
 | Path | Contents |
 |---|---|
 | spice/ | one block a file: ota, cmfb, capnet, core, bias, clkgen and the top level scgain |
+| layout/ | the core layout script (core.py with amp.py, capnet.py and drawing.py), the PCell export and the layout picture |
 | rtl/seq.sv | wake-up sequencer, synthesised to kit cells into build/seq/seq.spice |
 | benches/ | ngspice decks of the sign-off, the stage fixture and the block benches |
-| scgain/ | trim procedure, command benches and their simulation helpers |
-| tests/ | pytest tests, their cases and the planted fault |
+| scgain/ | trim procedure, command benches, extraction merge, own layout rules, mismatch statistics |
+| tests/ | pytest tests, their cases and the planted faults |
 | tools/ | sizing sweeps, synthesis and netlist scripts |
-| doc/ | datasheet, block guides, design review, verification record and design failures |
+| doc/ | datasheet, block and layout guides, design review, verification record and design failures |
