@@ -112,6 +112,13 @@ truncation tolerance alone changed.
 The sign-off options now set trtol 2. The gain and settling figures of earlier records were made at trtol 7
 and carry errors of that size.
 
+Two runs at tt and 0 C still stopped with trtol 2, both trim checks of mismatch samples: one at the first time
+point, one 0.6 ns into the rise of en. Each stopped again on its own, whatever the truncation tolerance, abstol,
+gmin or iteration limit. Both start from the power-down state, in which the stack nodes of the bias and of
+the sequencer's flip-flops have no DC path but rshunt, then 1 TOhm, and at 0 C hardly any leakage. With
+rshunt at 100 GOhm or 10 GOhm both ran through. The options now set 100 GOhm, which adds about 3 nA to the
+power-down current.
+
 ## Power gating stopped every transient at the rail ramp
 
 A header for the clock generator and the sequencer was built and simulated: two stacked PMOS devices on a
