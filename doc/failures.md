@@ -39,12 +39,12 @@ Even so, about one whole-stage run in ten still stopped, at the rise of en or at
 sequencer, and a runner of the project's own repeated each stopped run with other integration settings. A plain
 40 us wake-up deck at tt then stopped at a clk edge with "trouble with node inp": the input pin sat behind the
 1 kOhm source with nothing on it but switch junctions, a stiff node like the clk pin before it. A retried CI run
-named the clock driver's inner node at the rise of en, which the fixture drove from an ideal source. The cause
-in both is a pin without the capacitance that every real pin has. The fixture now puts 200 fF of pad, bond and
-line on each input pin and drives en from the same kit buffer and 300 fF line as clk. The runner is gone: signoff
-runs every whole-stage bench as a plain deck with one set of options (gear, reltol 5e-4, abstol 1e-11, vntol
-1e-5, rshunt 1e12), and a run that stops is a failed check. rshunt is 1 TOhm so that it adds under 1 nA to the
-power-down current, and the powerdown and startup decks no longer set options of their own.
+named the clock driver's inner node at the rise of en, which the fixture drove from an ideal source. The
+input pin had no capacitance, which every real pin has, so the fixture now puts 200 fF of pad, bond and line on
+each input pin and drives en from a buffer and 300 fF line as it drives clk. The runner is gone: signoff runs
+every whole-stage bench as a plain deck with one set of options, a run that stops is a failed check, and the
+powerdown and startup decks no longer set options of their own. The stops that remained are traced in the
+next two sections.
 
 ## OTA cascodes out of saturation on the real bias
 
