@@ -115,9 +115,12 @@ and carry errors of that size.
 Two runs at tt and 0 C still stopped with trtol 2, both trim checks of mismatch samples: one at the first time
 point, one 0.6 ns into the rise of en. Each stopped again on its own, whatever the truncation tolerance, abstol,
 gmin or iteration limit. Both start from the power-down state, in which the stack nodes of the bias and of
-the sequencer's flip-flops have no DC path but rshunt, then 1 TOhm, and at 0 C hardly any leakage. With
-rshunt at 100 GOhm or 10 GOhm both ran through. The options now set 100 GOhm, which adds about 3 nA to the
-power-down current.
+the sequencer's flip-flops have no DC path but rshunt, 1 TOhm, and at 0 C hardly any leakage. With rshunt at
+100 GOhm or 10 GOhm both ran through, but a CI run with 100 GOhm then stopped five runs at tt and ff_hot
+(amplify, offset, vground, wakeup and a trim check), every one at the start of the third clock ramp, where no
+run had stopped with 1 TOhm. The options keep 1 TOhm, and these stops are not removed: in the last records
+about one whole-stage transient in forty stops, so a CI run is likely to fail one or two rows on a stopped
+run. The cause is still open.
 
 ## Power gating stopped every transient at the rail ramp
 

@@ -1,9 +1,12 @@
 # Verification
 
-Every row of the specification has one bench in `signoff/scgain.toml`, run by `signoff run` in CI on the
-schematic of every block with its estimated wire loads. The core is not drawn yet, so no figure here comes from
-an extracted layout. The sequencer is simulated at transistor level from the kit's cell SPICE, through the
-netlist that Yosys synthesises in the build.
+Every row of the specification has one bench in `signoff/scgain.toml`, run by `signoff run` in CI. The core
+(OTA, CMFB and capacitor network) is drawn, and every whole-stage bench simulates its extraction: Magic's
+capacitance extraction through `signoff extract`, with the parallel fingers of each device merged into one
+device (`make extraction`), which signoff checks against the schematic. The bias block and the clock generator
+are simulated from their schematics, the sequencer at transistor level from the kit's cell SPICE through the
+netlist that Yosys synthesises in the build. `signoff/core.toml` signs off the drawn core alone: the kit's
+DRC, LVS, the extraction and the loop bench on the extracted core fed from ideal bias references.
 
 ## Benches
 
@@ -14,94 +17,89 @@ netlist that Yosys synthesises in the build.
 | offset | input_offset | both inputs at vcm, output at edge 8 over the nominal gain |
 | settle | settling | a 0.8 Vpp differential output step 5 ns into phase 1, against the same circuit with the last two cycles four times longer; the first sample after the step and the steady full-scale sample before it, worst of the two |
 | wakeup | wakeup | en 200 ns before and 300 ns after a rising clk edge, C3 outer plates preset to opposite rails; the last end-of-phase-2 sample by en + 10 us against the one three cycles later, set to 100 % if rdy is low |
-| powerdown | powerdown_current | en low, clk at 1 MHz, 0.2 V across the inputs; supply and input current over four cycles |
+| powerdown | powerdown_current, powerdown_input_current | en low, clk at 1 MHz, 0.2 V across the inputs; supply and input current over four cycles |
 | power | active_power | full-scale input changing sign every cycle, supply power over two cycles after rdy |
-| noise | input_noise | `python3 -m scgain.noisebench`: kT/C of the charge frozen on x from the capacitor values in the netlist, and the OTA and phase-2 switch terms from .noise of the core held in each phase, integrated from 10 kHz to 1 GHz; an estimate |
+| noise | input_noise | `python3 -m scgain.noisebench`: kT/C of the charge frozen on x from the capacitor values of the schematic, and the OTA and phase-2 switch terms from .noise of the core held in each phase, devices grouped by their gate nets, integrated from 10 kHz to 1 GHz; an estimate |
 | vground | virtual_ground_ratio | x at the end of both phases for two inputs; the change of x over the change of its phase-to-phase step |
-| loop | ota_stability, cmfb_stability | Middlebrook voltage and current injection at the OTA outputs, differential and common mode, in both phase networks with the switches held |
+| loop | ota_stability, cmfb_stability | Middlebrook voltage and current injection between the OTA outputs (core pins otap, otan) and the network's outputs, differential and common mode, in both phase networks with the switches held |
 | startup | bias_startup | the bias block alone with its gate loads, from en rising to the unit currents within 5 % |
+| core loop | ota_stability of `signoff/core.toml` | the loop bench on the extracted core alone, with unit currents into NU and PU diodes and the divider taps as ideal references |
 
-The whole-stage benches (amplify, offset, settle, wakeup, power, vground) are plain ngspice decks that
-`python3 -m scgain.deckbench DECK` runs through the sign-off's header and netlist. ngspice stops about one such
-run in ten with "timestep too small" at a digital transition, and the same run finishes with other
-integration settings, so the runner repeats a stopped run with the kit's default abstol and vntol, then with
-trapezoidal integration, then with both and a 7 ns maximum step, and its log says so. powerdown, loop and
-startup run as decks.
-
-Every transient bench starts from the operating point with en low, holds en low for 100 ns so that every
-flip-flop is reset, drives clk from a kit buffer (sg13g2_buf_2) with 300 fF of line, and reads its samples
-on the rising edge of the clk pin. The loop and noise benches give x and cmfb their DC level through bench-only
+Every whole-stage bench is a plain deck that signoff runs with one set of options: gear integration, reltol
+5e-4, abstol 1e-11, vntol 1e-5, rshunt 100 GOhm and trtol 2 (doc/failures.md has the reasons). Every transient
+bench starts from the operating point with en low, holds en low for 100 ns so that every flip-flop is reset,
+drives clk and en from a hub buffer with 300 fF of line, puts 200 fF on each input pin, and reads its samples on
+the rising edge of the clk pin. The loop and noise benches give x and cmfb their DC level through bench-only
 noiseless servo resistors of 2 MOhm, which open above 150 kHz.
+
+## Schematic and extraction
+
+The amplify and settle benches at tt, nominal sample, on the schematic core (`--schematic`) and on the
+extracted core, with the design of commit bfea0ad (trtol 2, rshunt 1 TOhm):
+
+| Figure | Schematic | Extracted | Difference |
+|---|---|---|---|
+| Gain at code 8 | 3.9979 | 3.9960 | -0.048 % |
+| Settling error, 0 C | 0.00030 % | 0.00028 % | |
+| Settling error, 85 C | 0.00075 % | 0.00059 % | |
+| Analysis time of amplify | 93 s | 96 s | |
+
+The gain differs by more than 0.02 %. The drawn x node carries about 85 fF of wiring a side (the schematic
+estimated 20 fF), and each C2 unit, the middle unit of its half-row under the TopMetal1 strip that joins the
+top plates, carries about 0.09 fF more to x than a C1 unit. That extra feedback capacitance alone lowers the
+gain by about 0.07 %. The offset is static and well inside the trim range, which the trim removes, and the
+trim's step model takes its wiring at t from the same extraction. Settling differs by less than 0.001 %.
 
 ## CPU time
 
-The times below are the wall time of one run at tt on one core (ff_hot for powerdown), read from the run
-folders of the CI run on a clean clone while eight runs shared the eight cores. A whole-stage transient of about
-10 us takes 40 to 65 s, against the plan's 30 s; the wakeup run includes one repeated run.
-
-| Bench | Run | Time |
-|---|---|---|
-| amplify | tt | 64 s |
-| trim | tt sample 1, five transients | 289 s |
-| offset | tt sample 1 | 39 s |
-| settle | tt, 0 C, two transients | 111 s |
-| wakeup | tt, two transients, one of them repeated | 319 s |
-| power | tt | 57 s |
-| powerdown | ff_hot | 16 s |
-| vground | tt | 55 s |
-| noise | tt, two .noise runs | 5 s |
-| loop | tt, 0 C, eight AC runs | 10 s |
-| startup | tt, 0 C | 1 s |
-
-The whole of `.ci/run` took 14 min 17 s of wall time (96 min of CPU) on 8 cores, most of it the signoff
-run's 834 s of simulation, and ended with SIGNOFF OPEN. Three runs were repeated by the runner (amplify and trim at ss_cold
-sample 1, wakeup at tt), each finishing at the second setting.
+@@CPU@@
 
 ## Results of the CI run
 
-All figures are from the schematic, in the `signoff run` of `.ci/run` on a clean clone with a copy of the
-shared folder beside it; the circuits and benches are those of this landing, and the record was added after
-the run. Each row was judged at tt, ss_cold and ff_hot, at 0 and 85 C where the row asks for it, and over the
-mismatch samples it names.
-
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| gain_error | +-0.15 % | -0.058 % (range -0.058 to +0.057) | ss_cold sample 2 | met |
-| input_offset | +-1 mV | 0.062 mV, mean plus 3 sigma of 16 samples | tt | met |
-| settling | 0.05 % | 0.0010 % | ff_hot, 85 C | met |
-| wakeup | 0.1 % | 0.0016 % | ss_cold | met |
-| powerdown_current | 200 nA | 536 nA | ff_hot | missed, pending |
-| active_power | 270 uW | 165 uW | tt | met |
-| input_noise | 120 uVrms | 90 uVrms, estimate | tt | met |
-| virtual_ground_ratio (stretch) | at least 20 | 129 | tt | met |
-| amplify_typical | 3.97 to 4.03 | 3.9983 | tt | met |
-| amplify_corners | 3.97 to 4.03 | 3.9960 (range 3.9960 to 3.9989) | ss_cold sample 3 | met |
-| ota_stability | 60 deg | 91.7 deg | ff_hot, 85 C | met |
-| cmfb_stability | 45 deg | 89.7 deg | ff_hot, 85 C | met |
-| bias_startup | 3 us | 0.88 us | ss_cold, 85 C | met |
-| model_agreement, sfdr | | not built | | pending |
-| logic rows | | not built | | pending |
-
-The planted fault `startup_sense_net` puts the start-up sense device of the bias on pcas instead of ncas,
-and the faults check of the CI run catches it in the bias_startup row. In a run of the startup bench on a
-patched copy at tt, the reference stayed at zero current at 85 C and read 11.9 us.
+@@RESULTS@@
 
 ## Outside CI
 
-`make crossings` runs amplify and settle at ss_cold with the input common mode at vcm + 0.1 V and
-vcm - 0.1 V (findings 4 and 12 of the design review), schematic, nominal sample.
+### Crossings
+
+`make crossings` ran on the design of commit bfea0ad, on the extracted core, with the options above but rshunt 1 TOhm, which
+the options had then. startup, loop and settle run at 0 and 85 C at each crossing, since their rows ask for
+both, amplify at the crossing's own temperature, and powerdown at the hot crossings. Every run finished at its
+first try.
+
+| Crossing | Gain | Settling (%) | OTA PM (deg) | CMFB PM (deg) | Start-up (us) | Power-down (nA) | Input current (nA) |
+|---|---|---|---|---|---|---|---|
+| ss, 1.32 V, 0 C | 3.9962 | 0.0006 | 94.2 | 90.4 | 0.80 |  |  |
+| ss, 1.08 V, 85 C | 3.9958 | 0.0019 | 94.2 | 90.8 | 0.87 | 23 | 0.40 |
+| ff, 1.08 V, 85 C | 3.9953 | 0.0016 | 91.6 | 90.3 | 0.64 | 391 | 0.03 |
+| ff, 1.32 V, 0 C | 3.9962 | 0.0013 | 92.0 | 90.2 | 0.60 |  |  |
+| sf, 1.08 V, 85 C | 3.9957 | 0.0017 | 92.8 | 90.5 | 0.75 | 136 | 0.20 |
+| sf, 1.32 V, 0 C | 3.9961 | 0.0008 | 93.1 | 90.3 | 0.71 |  |  |
+| fs, 1.08 V, 85 C | 3.9956 | 0.0012 | 92.8 | 90.4 | 0.76 | 75 | 0.39 |
+| fs, 1.32 V, 0 C | 3.9965 | 0.0006 | 93.1 | 90.3 | 0.71 |  |  |
+| ss, fast passives, 1.08 V, 0 C | 3.9954 | 0.0011 | 92.0 | 90.9 | 0.74 |  |  |
+| ff, slow passives, 1.32 V, 85 C | 3.9963 | 0.0020 | 94.1 | 90.2 | 0.75 | 509 | 0.21 |
+
+The input common mode at vcm + 0.1 V and vcm - 0.1 V at ss_cold (findings 4 and 12 of the design review):
 
 | Bench | vcm + 0.1 V | vcm - 0.1 V | Limit |
 |---|---|---|---|
-| amplify gain | 3.9987 | 3.9976 | 3.97 to 4.03 |
-| settle, 0 C | 0.00043 % | 0.00040 % | 0.05 % |
-| settle, 85 C | 0.00013 % | 0.00009 % | 0.05 % |
+| amplify gain | 3.9965 | 3.9957 | 3.97 to 4.03 |
+| settle, 0 C | 0.00008 % | 0.00010 % | 0.05 % |
+| settle, 85 C | 0.0019 % | 0.0020 % | 0.05 % |
 
-No crossing missed. The other crossings of the specification (ss at 0 C and 1.32 V, ss at 85 C, ff at 1.08 V
-and 85 C, sf, fs, passives at the opposite corner) are not run yet and stand in `signoff/pending`.
+Every crossing meets its row except the power-down current, which misses at the fast hot crossings (391 nA at
+ff, 1.08 V, 85 C and 509 nA with slow passives) as it does at ff_hot; that row stands in `signoff/pending`.
 
-`make codes` runs amplify at tt, nominal sample, at the trim codes of finding 10. The code step is 0.095 % and
-the range -0.71 % to +0.73 %, so the estimated 1.5 fF at t leaves the step within 5 % of 0.1 %.
+### Mismatch
+
+@@MISMATCH@@
+
+### Trim codes
+
+`make codes` ran before the core was drawn, on the schematic with the estimated 1.5 fF at t and at trtol 7. The
+code step was 0.095 % and the range -0.71 % to +0.73 %. The extracted wiring at t gives a step of 0.102 % in the
+trim's model.
 
 | Code | 0 | 7 | 8 | 15 |
 |---|---|---|---|---|
