@@ -112,8 +112,9 @@ numbered L1 to L7.
      - serious
      - Plain decks run by signoff with one set of options. Pins got their capacitance, and the stops at ss_cold
        clock edges were traced to the truncation tolerance, which also left the gain 0.13 % unconverged; the
-       options set trtol 2 (doc/failures.md).
-     - every row in CI and every crossing run at its first try
+       options set trtol 2 (doc/failures.md). About one transient in forty still stops, at the rise of en or at a
+       clock edge, and that cause is open.
+     - every row in CI and every crossing run at its first try; a stopped run fails its row
    * - L4
      - The trim returned an end code for a part it could not trim, and assumed 1.5 fF of wiring at t.
      - serious
