@@ -122,6 +122,12 @@ run had stopped with 1 TOhm. The options keep 1 TOhm, and these stops are not re
 about one whole-stage transient in forty stops, so a CI run is likely to fail one or two rows on a stopped
 run. The cause is still open.
 
+The stop at the first time point is an operating point that fails: for tt sample 2 at 1.08 V and 0 C, gmin
+stepping, source stepping and the transient operating point all fail, and the same deck with other saved
+vectors finds it by gmin stepping. The operating point is taken with en low, where the stack nodes of the
+bias and of the flip-flops are held by nothing but rshunt and leakage. Giving each of them a DC path in
+power-down, as every other node of the stage has, is the fix that is left to make.
+
 ## Power gating stopped every transient at the rail ramp
 
 A header for the clock generator and the sequencer was built and simulated: two stacked PMOS devices on a
