@@ -39,28 +39,36 @@ while the bias and references settle, then runs, and rdy rises within 9 us.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, in the `signoff run` of `.ci/run` on a
-clean clone recorded in [doc/verification.md](doc/verification.md); the core is not drawn yet. Worst case over
-tt, ss_cold and ff_hot, 0 and 85 C where the row asks, and the mismatch samples it names.
+Every figure below is from the `signoff run` of `.ci/run` at commit ad1d53f on a clean clone, recorded in
+[doc/verification.md](doc/verification.md). The core (OTA, CMFB, capacitor network) is drawn by
+`layout/core.py`, and every figure of the stage comes from its extraction; the bias block, the clock generator
+and the sequencer are schematic. Worst case over tt, ss_cold and ff_hot, 0 and 85 C where the row asks, and the
+mismatch samples it names.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Gain at the middle code, tt | 3.97 to 4.03 | 3.9983 | met |
-| Gain at the middle code, every corner, 3 samples | 3.97 to 4.03 | 3.9960 | met |
-| Gain error after trim, 4 samples a corner | +-0.15 % | -0.058 % | met |
-| Input offset, mean plus 3 sigma, 16 samples | +-1 mV | 0.062 mV | met |
-| Settling of a 0.8 Vpp step, 1 pF a side | 0.05 % | 0.0010 % | met |
-| Output error 10 us after en | 0.1 % | 0.0016 % | met |
-| Power-down current, ff_hot | 200 nA | 536 nA | missed |
-| Active power, tt | 270 uW | 165 uW | met |
-| Input noise, tt, estimate from .noise and kT/C | 120 uVrms | 90 uVrms | met |
-| Virtual-ground ratio, tt (stretch) | at least 20 | 129 | met |
-| OTA phase margin | 60 deg | 91.7 deg | met |
-| CMFB phase margin | 45 deg | 89.7 deg | met |
-| Bias start-up | 3 us | 0.88 us | met |
+| Gain at the middle code, tt | 3.97 to 4.03 | 3.9960, extracted | met |
+| Gain at the middle code, every corner, 3 samples | 3.97 to 4.03 | 3.9943, extracted | met |
+| Gain error after trim, 4 samples a corner | +-0.15 % | -0.062 % in 11 of 12 samples, extracted | not judged: one run stopped |
+| Input offset, mean plus 3 sigma, 16 samples | +-1 mV | 0.054 mV, extracted | met |
+| Settling of a 0.8 Vpp step, 1 pF a side | 0.05 % | 0.0019 %, extracted | met |
+| Output error 10 us after en | 0.1 % | 0.0023 %, extracted | met |
+| Power-down current, ff_hot | 200 nA | 509 nA, extracted core, schematic clock generator and sequencer | missed |
+| Input current in power-down, 0.2 V across the inputs (project row) | 10 nA | 0.21 nA | met |
+| Active power, tt | 270 uW | 166 uW, extracted | met |
+| Input noise, tt, estimate from .noise and kT/C | 120 uVrms | 88 uVrms, extracted | met |
+| Virtual-ground ratio, tt (stretch) | at least 20 | 105, extracted | met |
+| OTA phase margin | 60 deg | 92.0 deg, extracted | met |
+| CMFB phase margin | 45 deg | 90.2 deg, extracted | met |
+| Bias start-up | 3 us | 0.87 us, schematic | met |
 | Model agreement, SFDR (stretch), logic rows | | not built | open |
 
-The rows that are not met or not built are listed in `signoff/pending`, with the figure and the reason.
+The core alone (`signoff/core.toml`) signs off: the kit's DRC with no error, LVS matched, and the OTA phase
+margin of 92.4 deg on its extraction. The stage ends with SIGNOFF FAIL, because one trim check stopped in
+ngspice (doc/failures.md). The rows that are not met or not built, and the stops, are listed in
+`signoff/pending`, with the figure and the reason.
+
+![Core layout](doc/core_layout.png)
 
 ## Tools
 

@@ -52,11 +52,63 @@ trim's step model takes its wiring at t from the same extraction. Settling diffe
 
 ## CPU time
 
-@@CPU@@
+The times below are the wall time of one run (ff_hot for powerdown), read from the run folders of the CI run
+on a clean clone while the runs shared the eight cores. A whole-stage transient of about 10 us takes 74 to 87 s
+on the extracted core at trtol 2, against the plan's 30 s.
+
+| Bench | Run | Time |
+|---|---|---|
+| amplify | tt | 76 s |
+| trim | tt sample 1, five transients | 429 s |
+| offset | tt sample 1 | 75 s |
+| settle | tt, 0 C, two transients | 156 s |
+| wakeup | tt, two transients of 13 and 14 us | 243 s |
+| power | tt | 87 s |
+| powerdown | ff_hot | 18 s |
+| vground | tt | 74 s |
+| noise | tt, two .noise runs | 5 s |
+| loop | tt, 0 C, eight AC runs | 9 s |
+| startup | tt, 0 C | 2 s |
+| core loop (`signoff/core.toml`) | tt, 0 C | 9 s |
+
+The whole of `.ci/run` at commit ad1d53f took 19 min 21 s of wall time (145 min of CPU) on 8 cores, with the two
+configurations side by side. DRC, LVS and extraction of the core took 14 s of it, and `signoff/core.toml` ended
+within the first 7 minutes, so the stage's simulations set the time.
 
 ## Results of the CI run
 
-@@RESULTS@@
+All figures are from the `signoff run` of `.ci/run` at commit ad1d53f on a clean clone with a copy of the
+shared folder beside it. The core is the extracted one in every whole-stage row, and the bias block, clock
+generator and sequencer are schematic. Each row was judged at tt, ss_cold and ff_hot, at 0 and 85 C where the
+row asks for it, and over the mismatch samples it names.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| gain_error | +-0.15 % | -0.062 % (range -0.062 to +0.059) in 11 of 12 samples | tt sample 4 | not judged: one run stopped |
+| input_offset | +-1 mV | 0.054 mV, mean plus 3 sigma of 16 samples | tt | met |
+| settling | 0.05 % | 0.0019 % | ss_cold, 85 C | met |
+| wakeup | 0.1 % | 0.0023 % | ss_cold | met |
+| powerdown_current | 200 nA | 509 nA | ff_hot | missed, pending |
+| active_power | 270 uW | 166 uW | tt | met |
+| input_noise | 120 uVrms | 88 uVrms, estimate | tt | met |
+| virtual_ground_ratio (stretch) | at least 20 | 105 | tt | met |
+| amplify_typical | 3.97 to 4.03 | 3.9960 | tt | met |
+| amplify_corners | 3.97 to 4.03 | 3.9943 (range 3.9943 to 3.9987) | tt sample 1 | met |
+| ota_stability | 60 deg | 92.0 deg | ff_hot, 85 C | met |
+| cmfb_stability | 45 deg | 90.2 deg | ff_hot, 85 C | met |
+| bias_startup | 3 us | 0.87 us | ss_cold, 85 C | met |
+| powerdown_input_current (project row) | 10 nA | 0.21 nA | ff_hot | met |
+| ota_stability of the core alone (`signoff/core.toml`) | 60 deg | 92.4 deg | | met |
+| model_agreement, sfdr, logic rows | | not built | | pending |
+
+`signoff/core.toml` ended with SIGNOFF PASS: the kit's DRC with no error, LVS matched, the extraction, the loop
+row and the planted layout fault. `signoff/scgain.toml` ended with SIGNOFF FAIL, because the trim check of tt
+sample 2 at 1.08 V and 0 C stopped at its first time point, where its operating point with en low fails
+(doc/failures.md), so the gain_error row was not judged. The same check stopped in the mismatch run too. Every
+other failed item is on the pending list.
+
+The planted faults of both configurations were caught: `startup_sense_net` fails bias_startup, and
+`core_xn_track` fails LVS of the core.
 
 ## Outside CI
 
