@@ -39,30 +39,41 @@ the bias and the divider draw no current, and x, t, cmfb and the outputs are hel
 
 ## Characteristics
 
-Figures from the schematic, in the CI run recorded in doc/verification.md, worst case over the corners,
-temperatures and mismatch samples of each row.
+Figures from the CI run at commit ad1d53f recorded in doc/verification.md, on the extracted core with the bias
+block, clock generator and sequencer from their schematics, worst case over the corners, temperatures and
+mismatch samples of each row.
 
 | Parameter | Condition | Figure | Limit |
 |---|---|---|---|
-| Gain at code 8 | tt | 3.9983 | 3.97 to 4.03 |
-| Gain at code 8 | every corner, 3 samples | 3.9960 to 3.9989 | 3.97 to 4.03 |
-| Gain error after trim | trimmed at 1.2 V and 27 C, held over 1.08 to 1.32 V and 0 to 85 C | -0.058 to +0.057 % | +-0.15 % |
-| Trim step, range | tt | 0.095 %, -0.71 to +0.73 % | |
-| Input offset | mean plus 3 sigma, 16 samples | 0.062 mV | 1 mV |
-| Settling error of a 0.8 Vpp step | end of phase 2, 1 pF a side | 0.0010 % | 0.05 % |
-| Output error 10 us after en | | 0.0016 % | 0.1 % |
-| Input noise, differential | tt, estimate from .noise and kT/C | 90 uVrms | 120 uVrms |
-| Active power | tt, 1 MHz | 165 uW | 270 uW |
-| Power-down current | ff_hot, clk running | 536 nA | 200 nA, not met |
-| OTA phase margin | both phase networks | at least 91.7 deg | 60 deg |
-| CMFB phase margin | | at least 89.7 deg | 45 deg |
-| Bias start-up | from en to 5 % | at most 0.88 us | 3 us |
-| rdy after en | clkgen bench | 7.27 us | 9 us |
+| Gain at code 8 | tt | 3.9960 | 3.97 to 4.03 |
+| Gain at code 8 | every corner, 3 samples | 3.9943 to 3.9987 | 3.97 to 4.03 |
+| Gain error after trim | trimmed at 1.2 V and 27 C, held over 1.08 to 1.32 V and 0 to 85 C, 11 of 12 samples | -0.062 to +0.059 % | +-0.15 % |
+| Trim step | from the extracted wiring at t | 0.102 % | |
+| Input offset | mean plus 3 sigma, 16 samples | 0.054 mV | 1 mV |
+| Settling error of a 0.8 Vpp step | end of phase 2, 1 pF a side | 0.0019 % | 0.05 % |
+| Output error 10 us after en | | 0.0023 % | 0.1 % |
+| Input noise, differential | tt, estimate from .noise and kT/C | 88 uVrms | 120 uVrms |
+| Active power | tt, 1 MHz | 166 uW | 270 uW |
+| Power-down current | ff_hot, clk running | 509 nA | 200 nA, not met |
+| Input current in power-down | 0.2 V across the inputs | 0.21 nA | 10 nA |
+| OTA phase margin | both phase networks | at least 92.0 deg | 60 deg |
+| CMFB phase margin | | at least 90.2 deg | 45 deg |
+| Bias start-up | from en to 5 % | at most 0.87 us | 3 us |
+| rdy after en | clkgen bench, schematic | 7.27 us | 9 us |
 
-![Gain against trim code, tt, schematic](trim_codes.png)
+![Gain against trim code, tt, schematic before the core was drawn](trim_codes.png)
 
 The power-down current misses its limit because the sequencer's kit cells and the clock generator leak about
-440 nA at ff_hot with en low. A power-gating header for the digital part is planned but not built.
+440 nA at ff_hot with en low. A power-gating header for the digital part was built but does not simulate through
+its rail ramp yet, so it is not in the stage.
+
+## Layout
+
+The core is 206.8 x 351.3 um: the capacitor array of both sides with its ring of dummy units on top, the OTA
+under it and the CMFB beside the OTA (doc/core_layout.md). The stage's wiring joins the OTA outputs (otap,
+otan) to outp and outn, and the supply, nbias and CMFB phase pieces that the core labels on each block.
+
+![Core layout](core_layout.png)
 
 ## Port changes against the plan
 
