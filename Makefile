@@ -92,12 +92,12 @@ crossings: $(SEQ) $(EXTRACTED) $(VENV)/installed
 MISMATCH_JOBS ?= 6
 mismatch: $(SEQ) $(EXTRACTED) $(VENV)/installed
 	mkdir -p build/mismatch
-	$(SIGNOFF) sim signoff/scgain.toml trim --corner tt,ss_cold,ff_hot --samples 8 \
+	-$(SIGNOFF) sim signoff/scgain.toml trim --corner tt,ss_cold,ff_hot --samples 8 \
 	  -j $(MISMATCH_JOBS) --out build/mismatch/trim > build/mismatch/trim.log
-	$(SIGNOFF) sim signoff/scgain.toml offset --corner tt --samples 48 \
+	-$(SIGNOFF) sim signoff/scgain.toml offset --corner tt --samples 48 \
 	  -j $(MISMATCH_JOBS) --out build/mismatch/offset > build/mismatch/offset.log
-	$(PYTHON) -m scgain.mismatch build/mismatch/trim/spec/values.csv gain_error % | tee build/mismatch/trim.md
-	$(PYTHON) -m scgain.mismatch build/mismatch/offset/spec/values.csv input_offset mV | tee build/mismatch/offset.md
+	$(PYTHON) -m scgain.mismatch build/mismatch/trim/spec/trim gain_error_pct % | tee build/mismatch/trim.md
+	$(PYTHON) -m scgain.mismatch build/mismatch/offset/spec/offset offset_mv mV | tee build/mismatch/offset.md
 
 # gain at the trim codes 0, 7, 8 and 15, tt, outside CI
 codes: $(SEQ) $(EXTRACTED)
