@@ -110,6 +110,10 @@ other failed item is on the pending list.
 The planted faults of both configurations were caught: `startup_sense_net` fails bias_startup, and
 `core_xn_track` fails LVS of the core.
 
+A second `.ci/run` on a clean clone at commit ff432c5, after the mismatch statistics moved to the run folders,
+took 19 min 36 s of wall time (146 min of CPU) and ended the same way: core SIGNOFF PASS, and the stage's
+SIGNOFF FAIL on the stopped trim check of tt sample 2.
+
 ## Outside CI
 
 ### Crossings
