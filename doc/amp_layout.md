@@ -71,7 +71,7 @@ Both cells pass DRC in the kit deck, LVS and the project's rule script (`build/v
 signoff run signoff/scratch.toml --only drc,lvs,pex
 ```
 
-The figures below come from that run (Magic, capacitance only), with each net's total including coupling.
+The figures below come from that run on the blocks alone (Magic, capacitance only, extracted), made before the core was assembled with a scratch configuration that the project does not keep. Each net's total includes coupling.
 
 | Net | OTA (fF) | CMFB (fF) |
 |---|---|---|
@@ -85,7 +85,7 @@ The figures below come from that run (Magic, capacitance only), with each net's 
 
 The load of the CMFB on an output was measured in ngspice with an AC source on outp at 0.6 V, with outn, vcm, cmfb and nbias held at 0.6, 0.6, 0.35 and 0.35 V and enb low, at tt with cap_typ. It is 149.3 fF with the XA cells sharing and 147.8 fF with the XB cells sharing, against 139.2 fF for the schematic. At cap_wcs the schematic alone reads 151.2 fF.
 
-The loop bench (`benches/loop.sp`) was run on the extracted OTA and CMFB, with the estimated wiring of `corewires` still in the core and the other blocks from their schematics, through a copy of `signoff/scgain.toml` that gives `ota` and `cmfb` their layout.
+The loop bench (`benches/loop.sp`) was run on the extracted OTA and CMFB, with the estimated wiring of `corewires` still in the core and the other blocks from their schematics, through a copy of `signoff/scgain.toml` that gives `ota` and `cmfb` their layout, with the options of that time (trtol 7). The figures of the drawn core in doc/verification.md supersede these.
 
 | Corner | OTA phase margin, extracted (deg) | OTA, schematic (deg) | CM loop, extracted (deg) | CM loop, schematic (deg) |
 |---|---|---|---|---|

@@ -72,7 +72,7 @@ nets that touch, metal near the edge and missing pins, and exits non-zero if it 
 ## Parasitics
 
 The table gives the wiring capacitance that Magic extracts (`signoff extract`, `build/extracted/capnet.spice`)
-at the nodes that set the gain and the trim.
+at the nodes that set the gain and the trim, for the network alone before the core was assembled (extracted).
 
 | Node | Total | Main parts |
 |---|---|---|

@@ -140,3 +140,17 @@ rail passed 0.35 to 0.55 V and most gated gates sat at their switching threshold
 rail capacitor, header strength and the power-good circuit moved the stop without removing it at all three
 corners, and trtol 2 did not remove it either. The header is therefore not in the stage, and the power-down
 row stays open. The sequencer's RTL change that makes every state converge went in on its own.
+
+## Extracted core simulated 1.6 times slower than the schematic
+
+Magic extracts every finger of a device as a device of its own, 400 for the 142 of the schematic, and an
+amplify run on the extraction took 89 s of CPU against 55 s on the schematic (tt). The stage now simulates the
+extraction with each set of parallel fingers merged into one device (`scgain.extraction`), junction areas
+summed on the net of each diffusion; the gain is unchanged to 0.00001 and the run takes 66 s.
+
+## Trim and noise benches read the wrong core
+
+Once the core was listed with its layout, the trim bench still included `spice/core.spice` after signoff's
+netlist, so ngspice saw two cores and kept the first with a warning, and the noise bench could not find the
+core's devices in the netlist when the core was not listed. The trim bench now leaves out the include of every
+block that signoff supplies, and the noise bench reads the schematic core when the netlist has none.
