@@ -64,8 +64,9 @@ mismatch samples it names.
 | Model agreement, SFDR (stretch), logic rows | | not built | open |
 
 The core alone (`signoff/core.toml`) signs off: the kit's DRC with no error, LVS matched, and the OTA phase
-margin of 92.4 deg on its extraction. The stage ends with SIGNOFF FAIL, because one trim check stopped in
-ngspice (doc/failures.md). The rows that are not met or not built, and the stops, are listed in
+margin of 92.4 deg on its extraction. The stage ended that run with SIGNOFF FAIL, because one trim check
+stopped in ngspice (doc/failures.md); the gain_error row has since been listed open in `signoff/pending` with
+its figure. The rows that are not met or not built, and the stops, are listed in
 `signoff/pending`, with the figure and the reason.
 
 ![Core layout](doc/core_layout.png)

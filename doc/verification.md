@@ -105,7 +105,8 @@ row asks for it, and over the mismatch samples it names.
 row and the planted layout fault. `signoff/scgain.toml` ended with SIGNOFF FAIL, because the trim check of tt
 sample 2 at 1.08 V and 0 C stopped at its first time point, where its operating point with en low fails
 (doc/failures.md), so the gain_error row was not judged. The same check stopped in the mismatch run too. Every
-other failed item is on the pending list.
+other failed item is on the pending list. After the run the gain_error row was listed in `signoff/pending`
+with its figure and the stopped sample, since it cannot be judged until that stop is removed.
 
 The planted faults of both configurations were caught: `startup_sense_net` fails bias_startup, and
 `core_xn_track` fails LVS of the core.
