@@ -97,8 +97,10 @@ numbered L1 to L7.
        back through each driver's PMOS and well, so the power-down current would stay near 536 nA.
      - fatal
      - A header whose last stages are always-on gates (off side stacked, only gates across the boundary) was built
-       and read 136 nA, but every transient that ramps its rail stopped in ngspice, so it is not in the stage
-       (doc/failures.md). The stage stays ungated, so no line is held by a holder, and the row stays open.
+       and read 136 nA, but every transient that ramps its rail stopped in ngspice, so it is not in the stage.
+       Reduced decks then showed that the kit's flip-flops behind any gated rail stop ngspice (11 of 12 runs at
+       trtol 2, and the gated clock generator still at its rail ramp at trtol 0.5; doc/failures.md). The stage
+       stays ungated, so no line is held by a holder, and the row stays open after three attempts.
      - powerdown row at ff_hot (pending); the bench prints the input current at 0.2 V, with a row of its own
    * - L2
      - The gated sequencer would power up unreset, and the state rdy = 1, run = 0, count = 3 never left.
@@ -112,8 +114,10 @@ numbered L1 to L7.
      - serious
      - Plain decks run by signoff with one set of options. Pins got their capacitance, and the stops at ss_cold
        clock edges were traced to the truncation tolerance, which also left the gain 0.13 % unconverged; the
-       options set trtol 2 (doc/failures.md). About one transient in forty still stops, at the rise of en or at a
-       clock edge, and that cause is open.
+       options set trtol 2. The remaining stops were traced to Newton failing on a long step through the kit's
+       flip-flops at a clock edge, from which the compiled PSP models do not recover; trtol 0.5 keeps that
+       step short (5 of 36 reduced decks stopped at trtol 2, none at 0.5). The operating point that failed at
+       0 C is finding D5 (doc/failures.md).
      - every row in CI and every crossing run at its first try; a stopped run fails its row
    * - L4
      - The trim returned an end code for a part it could not trim, and assumed 1.5 fF of wiring at t.
@@ -167,3 +171,11 @@ numbered L1 to L7.
      - The stage simulates Magic's extraction with the parallel fingers of each device merged (scgain.extraction),
        which signoff checks against the schematic.
      - CI wall time in doc/verification.md; tests/test_extraction.py
+   * - D5
+     - Found while tracing the stops: with en low eighteen stack nodes of the bias sat between two off devices,
+       held by leakage and rshunt alone, and at 0 C the operating point of one mismatch sample failed there on NaN
+       from the kit's resistor model.
+     - serious
+     - The bias pins thirteen of them to the rail their stack sits at in power-down with minimum devices; the five
+       inside stacked pairs stay, to keep the leakage down (514 nA against 509 nA at ff_hot).
+     - the trim check of that sample runs (doc/failures.md); every whole-stage row in CI starts from power-down

@@ -69,7 +69,7 @@ XC4 pcas en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  ; min size
 * With en low every device of the stacks above is off, and at 0 C their middle nodes were held by nothing
 * but leakage: the operating point of one mismatch sample failed there (doc/failures.md). Each clamp pins
 * a node to the rail its stack already sits at, so no off device gains a larger drain voltage; the nodes
-* between an enable switch or a stacked pair and the opposite rail (nsw, pc2, pc4, vds1) stay stacked.
+* between an enable switch or a stacked pair and the opposite rail (nsw, pd5, pc2, pc4, vds1) stay stacked.
 XQPD1 pd1 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1  ; minimum, ties pd1 to vdd, XP1 sees 0 V
 XQPD2 pd2 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1  ; minimum, pd2 between vdd and pbias at vdd
 XQPC1 pc1 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1  ; minimum, XP3B and XP3C stay stacked below it

@@ -113,20 +113,45 @@ The sign-off options now set trtol 2. The gain and settling figures of earlier r
 and carry errors of that size.
 
 Two runs at tt and 0 C still stopped with trtol 2, both trim checks of mismatch samples: one at the first time
-point, one 0.6 ns into the rise of en. Each stopped again on its own, whatever the truncation tolerance, abstol,
-gmin or iteration limit. Both start from the power-down state, in which the stack nodes of the bias and of
-the sequencer's flip-flops have no DC path but rshunt, 1 TOhm, and at 0 C hardly any leakage. With rshunt at
-100 GOhm or 10 GOhm both ran through, but a CI run with 100 GOhm then stopped five runs at tt and ff_hot
-(amplify, offset, vground, wakeup and a trim check), every one at the start of the third clock ramp, where no
-run had stopped with 1 TOhm. The options keep 1 TOhm, and these stops are not removed: in the last records
-about one whole-stage transient in forty stops, so a CI run is likely to fail one or two rows on a stopped
-run. The cause is still open.
+point, one 0.6 ns into the rise of en. With rshunt at 100 GOhm both ran through, but a CI run with 100 GOhm then
+stopped five runs at tt and ff_hot at the start of the third clock ramp, so the options kept 1 TOhm. About one
+whole-stage transient in forty still stopped. The two causes found next are below.
 
-The stop at the first time point is an operating point that fails: for tt sample 2 at 1.08 V and 0 C, gmin
-stepping, source stepping and the transient operating point all fail, and the same deck with other saved
-vectors finds it by gmin stepping. The operating point is taken with en low, where the stack nodes of the
-bias and of the flip-flops are held by nothing but rshunt and leakage. Giving each of them a DC path in
-power-down, as every other node of the stage has, is the fix that is left to make.
+## Newton failed in the kit's flip-flops at clock edges
+
+A reduced deck holds four of the kit's sg13g2_dfrbpq_1 in a toggling chain with the fixture's buffered clock,
+20 us long. Over 36 runs (twelve clock delays at tt, at ss with 1.08 V and 0 C, at ff with 1.32 V and 85 C, the
+flip-flops on the ideal supply), 5 stopped with "timestep too small" at trtol 2, 5 at trtol 1 and none at
+trtol 0.5. Twelve runs with the flip-flops replaced by inverters did not stop. Each stop came a fraction of a
+nanosecond into a clock ramp, after the step had grown to its longest in the quiet half period: the saved
+points end on a step of 1 ns, the attempt after it fails, and every retry at an eighth of the step fails down
+to 1e-21 s. The node ngspice names is the last one that failed a convergence test, the clock driver's inner
+node in every run, and not the cause. On the same chain behind a gated rail (11 of 12 stopped at trtol 2, see
+the power gating below), abstol 1e-12 or 1e-10, vntol 1e-6, KLU, trap integration or rshunt left out stopped
+9 to 12 of 12, and a maximum step of 0.2 ns none; on the gated clock generator deck an iteration limit of 100
+stopped at the same time point as the default of 10.
+
+Read from the public ngspice source of the OSDI load routine (not rebuilt here to confirm it for the
+installed ngspice 45): the compiled models, the kit's PSP among them, are evaluated at the last Newton
+iterate, which after a failed attempt is the point the iteration diverged to, while the built-in models start
+each time point from a prediction. One failed attempt on a long step through the flip-flop's feedback then
+leaves every shorter retry starting from the same diverged point. The fix keeps the first attempt short:
+the sign-off options set trtol 0.5. The amplify bench at tt took 81 to 88 s with four runs side by side,
+against 76 to 97 s at trtol 2 in the earlier records.
+
+## Operating point failed at 0 C in power-down
+
+The trim check of tt sample 2 at 1.08 V and 0 C failed its operating point: gmin stepping, source stepping and
+the transient operating point all ended on NaN in every node. The kit's OSDI resistor model (r3_cmc) of the
+bias resistors warned that the voltage to its body passed vmax just before, and with ideal resistors in their
+place (a diagnostic copy) source stepping found the point. With en low, eighteen stack nodes of the bias
+sat between two devices that are both off, held by nothing but leakage and rshunt, and the iteration moved
+them far enough for the resistor model to fail. The bias now pins thirteen of them to the rail their stack
+already sits at with minimum devices (spice/bias.spice), so no off device takes a larger voltage; the five
+left (nsw, pd5, pc2, pc4, vds1) lie inside stacked pairs that keep the leakage down. The same deck then finds its
+operating point by source stepping and runs: gain 4.00024 at trtol 2 and 4.00023 at trtol 0.5. The power-down
+current at ff_hot moved from 509 to 514 nA. Every device added to the netlist shifts the seeded mismatch draws
+of the devices after it, so a sample number names a different set of mismatch values before and after.
 
 ## Power gating stopped every transient at the rail ramp
 
@@ -140,6 +165,14 @@ rail passed 0.35 to 0.55 V and most gated gates sat at their switching threshold
 rail capacitor, header strength and the power-good circuit moved the stop without removing it at all three
 corners, and trtol 2 did not remove it either. The header is therefore not in the stage, and the power-down
 row stays open. The sequencer's RTL change that makes every state converge went in on its own.
+
+Third attempt, on reduced decks: the four-flip-flop chain above behind a gated rail (30 Ohm to 10 kOhm from
+vdd, 1.9 pF) stopped in 11 of 12 runs at trtol 2, with an NMOS-side footer instead in 12 of 12, with the rail
+joined to vdd by a 0 V source in 6 of 12, and on a supply source of its own in none of 12; at trtol 0.5 the
+gated chain ran in 12 of 12. The gated clock generator and sequencer of the first attempt, run at trtol 0.5,
+still stopped in 5 of 6 runs, 31 to 42 ns after en, during the rail ramp. A gated rail under the kit's
+flip-flops can therefore not be verified with this simulator at present, and the power-down row stays open at
+514 nA after three attempts.
 
 ## Extracted core simulated 1.6 times slower than the schematic
 
