@@ -81,7 +81,7 @@ CROSS_HOT := ss_1v08_85c,ff_1v08_85c,sf_1v08_85c,fs_1v08_85c,ff_slowpass
 CROSS_JOBS ?= 4
 crossings: $(SEQ) $(EXTRACTED) $(VENV)/installed
 	mkdir -p build/crossings
-	$(SIGNOFF) sim signoff/crossings/crossings.toml startup loop amplify settle powerup --corner $(CROSS) \
+	$(SIGNOFF) sim signoff/crossings/crossings.toml startup loop amplify settle --corner $(CROSS) \
 	  --samples 0 -j $(CROSS_JOBS) --out build/crossings/corners | tee build/crossings/corners.log
 	$(SIGNOFF) sim signoff/crossings/crossings.toml powerdown --corner $(CROSS_HOT) \
 	  --samples 0 -j $(CROSS_JOBS) --out build/crossings/powerdown | tee build/crossings/powerdown.log

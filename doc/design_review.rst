@@ -83,8 +83,8 @@ numbered L1 to L7.
      - A power-gated fallback with the phase lines decaying to 0 V would short the inputs through the PMOS
        switches.
      - serious
-     - Only the sequencer is power-gated (see L1), so the clock generator stays powered and holds phase 2 with
-       both tie switches open in power-down.
+     - The stage is not power-gated (see L1), so the clock generator stays powered and holds phase 2 with both
+       tie switches open in power-down.
      - powerdown bench: input current with 0.2 V across the inputs, row powerdown_input_current (at most 10 nA)
    * - R4
      - No clk edge was assigned to the phases, so the ADC might sample the prediction.
@@ -95,21 +95,21 @@ numbered L1 to L7.
      - Holders keeping the phase lines high while the clock generator's supply is gated would feed the gated rail
        back through each driver's PMOS and well, so the power-down current would stay near 536 nA.
      - fatal
-     - The clock generator is not gated. Its leakage is cut at the devices that are off in the parked state,
-       and only the sequencer runs from a gated rail (spice/pgate.spice), whose outputs pass always-on AND
-       stages with a long pull-up. No line is held by a holder, and only gates cross the boundary. A gated clock
-       generator read 136 nA but stopped ngspice at its rail ramp, and kit flip-flops behind a gated rail
-       stopped it at clock edges until trtol 0.5 (doc/failures.md).
-     - powerdown row at ff_hot; the bench prints the gated rail, the current of the gate and the gated
-       sequencer, and the input current at 0.2 V, with a row of its own
+     - No line is held by a holder. A gated clock generator and sequencer read 136 nA but stopped ngspice at the
+       rail ramp. The sequencer alone behind its own gate (spice/pgate.spice, only gates across the boundary,
+       always-on AND stages with a long pull-up on run and rdy) read 350 nA, and with a clock generator cut at
+       its parked off devices 170 nA, but the gated rail's ramp stopped the wakeup run at ss_cold and the cut
+       clock generator broke the operating point at ss_cold and 0 C (doc/failures.md). Neither is in the stage,
+       and the row stays open after three attempts.
+     - powerdown row at ff_hot (pending); the bench prints the input current at 0.2 V, with a row of its own
    * - L2
      - The gated sequencer would power up unreset, and the state rdy = 1, run = 0, count = 3 never left.
      - fatal
-     - rtl/seq.sv converges from every state: the count saturates and rdy follows run. The always-on power-good
-       (rail detector and two delays) holds the reset and the outputs until the rail is up.
-     - powerup bench (rows powerup_rdy_low, powerup_run_time, powerup_ready_time): the rail starts at 0 V with
-       the rdy flip-flop preset high, for en 200 ns before and 300 ns after a clk edge; the logic bench comes
-       with the sequencer's verification (signoff/pending)
+     - rtl/seq.sv converges from every state: the count saturates and rdy follows run. The power gate's
+       always-on power-good (rail detector and two delays) holds the reset and the outputs until the rail is up.
+     - benches/powerup.sp (rail from 0 V, rdy flip-flop preset high, en 200 ns before and 300 ns after a clk
+       edge) met at ss_cold and ff_hot, but is not in CI while the gate is not in the stage (signoff/pending);
+       the logic bench comes with the sequencer's verification
    * - L3
      - A runner of the project's own repeated runs that ngspice stopped on with other integration settings.
      - serious

@@ -32,6 +32,7 @@ XHGM hg pg vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum, pulls hg fully low onc
 XHGC vdd hg vdd vdd sg13_lv_pmos w=4u l=4u $ about 160 fF of gate, sets the ramp with XHGS
 XHDA hda hg vdd vdd sg13_lv_pmos w=4u l=0.2u $ stacked pair at L 0.2u leaks under 2 nA off
 XHDB vddq hg hda vdd sg13_lv_pmos w=4u l=0.2u $ about 3 kOhm once on, recharges XVQA between clock edges
+XHDC vddq hg vss vss sg13_lv_nmos w=0.3u l=0.13u $ discharges vddq while hg is high, so the rail is held at 0 V in power-down
 XVQA vddq vss cap_cmim w=25u l=25u $ 0.94 pF, carries the edge charge of the sequencer
 XVQB vddq vss cap_cmim w=25u l=25u $ as XVQA
 
@@ -59,9 +60,13 @@ Xu2 d1 u2 vdd vss pg_dly_up
 XSHP sh u2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ logic, minimum
 XSHN sh u2 vss vss sg13_lv_nmos w=0.3u l=0.13u $ logic, minimum
 
-* buffer pg
-XPGP pg sh vdd vdd sg13_lv_pmos w=1.2u l=0.3u $ drives about 20 fF, L 0.3u because it is off in power-down
+* buffer pg with a slow rise
+* pg rises in a quiet stretch between clock edges, where the simulator takes its longest steps. A
+* sharp edge there stopped ngspice at ss_cold and 0 C (doc/failures.md), so pg ramps over about 20 ns,
+* which the sequencer's reset and the AND stages do not mind.
+XPGP pg sh vdd vdd sg13_lv_pmos w=0.3u l=2u $ about 3 uA into XPGC at ss_cold
 XPGN pg sh vss vss sg13_lv_nmos w=0.6u l=0.13u $ fast fall
+XPGC pg vss cap_cmim w=8u l=8u $ about 100 fF
 
 * hold the sequencer in reset and its outputs low until pg
 Xrst en pg rstn vdd vss pg_and

@@ -174,6 +174,33 @@ still stopped in 5 of 6 runs, 31 to 42 ns after en, during the rail ramp. A gate
 flip-flops can therefore not be verified with this simulator at present, and the power-down row stays open at
 514 nA after three attempts.
 
+## Sequencer gated alone, clock generator leakage cut broke the operating point
+
+Since kit flip-flops behind a gated rail ran at trtol 0.5 in the reduced decks, the sequencer alone was moved
+onto a gated rail (spice/pgate.spice), with the clock generator on the always-on supply. The power-up bench
+ran at tt and ss_cold, and the power-down current fell from 514 to 350 nA at ff_hot (10.5 nA of it in the
+power gate and the gated sequencer).
+
+The clock generator was then redrawn with a long PMOS or a series pair of NMOS wherever a device is off while
+parked, and leaked about 60 nA instead of 244 nA: the stage read 170 nA at ff_hot. With it, the operating point
+with en low failed at ss_cold and 0 C (settle and power-up benches), with the same NaN from the bias resistor
+model as before, because the middle node of every series pair sits between two off devices. rshunt at
+100 GOhm let the operating point converge, but then the amplify run of the previous clock generator stopped
+at the start of the third clock ramp (2.2995 us), the same point as in the earlier CI run with 100 GOhm, and a
+power-up run stopped 40 ns after en at the rail ramp. A version without the series pairs converged but leaked
+222 nA in all, and run never rose in its power-up run at ss_cold. The stage keeps the previous clock generator and
+rshunt at 1 TOhm.
+
+Two changes of the power gate came out of these runs. pg rose sharply in a quiet stretch between clock edges,
+where ngspice takes its longest steps, and one settle run at ss_cold and 0 C stopped exactly there; pg now
+ramps over about 20 ns through a 2 um long pull-up into 100 fF. The gated rail was held in power-down only by
+leakage, so a small NMOS on the header gate now discharges it while the header is off. With both, and the
+previous clock generator, the power-up bench ran at ss_cold and ff_hot and the settle bench at ss_cold, but
+the wakeup run at ss_cold stopped 40 ns after en, at the rail ramp, where the flip-flops on the rising rail
+resolve together. Every whole-stage bench raises en, so the power gate is not in the stage until the ramp
+simulates; spice/pgate.spice and benches/powerup.sp are kept for it, and the power-down row stays open at
+514 nA.
+
 ## Extracted core simulated 1.6 times slower than the schematic
 
 Magic extracts every finger of a device as a device of its own, 400 for the 142 of the schematic, and an

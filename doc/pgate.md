@@ -1,5 +1,9 @@
 # Sequencer power gate
 
+The power gate is not in the stage yet. Its power-up bench runs at ss_cold and ff_hot, but a wakeup run at
+ss_cold stopped ngspice 40 ns after en, at the rail ramp (doc/failures.md), and every whole-stage bench raises
+en. The stage runs the sequencer from vdd with en as its reset until the ramp simulates.
+
 The sequencer's kit cells leak about 174 nA at ff_hot, so they run from a gated rail, vddq, that the power gate
 (spice/pgate.spice) switches from vdd. The clock generator, the bias and the core stay on the always-on supply.
 Only gates cross between the two supplies: clkg, en and rstn drive inputs of the sequencer, and the
@@ -39,4 +43,6 @@ slow rise of its first delay node, and the header turns off once both en and pg 
 | gate and gated sequencer current with en low | powerdown bench, ff_hot | 10.5 nA |
 | vddq with en low | powerdown bench, ff_hot | 3.1 mV |
 
-These runs used `signoff sim` on the stage with the extracted core and the schematic of the other blocks.
+These runs used `signoff sim` on the stage with the gate in place (commit 9c77861, before the slow pg and the
+rail discharge), the extracted core and the schematic of the other blocks. With the slow pg and the rail
+discharge the power-up bench met its three rows at ss_cold (run 3.70 us, rdy 7.70 us) and ff_hot.

@@ -5,7 +5,7 @@ Every row of the specification has one bench in `signoff/scgain.toml`, run by `s
 capacitance extraction through `signoff extract`, with the parallel fingers of each device merged into one
 device (`make extraction`), which signoff checks against the schematic. The bias block and the clock generator
 are simulated from their schematics, the sequencer at transistor level from the kit's cell SPICE through the
-netlist that Yosys synthesises in the build, on the gated rail of its power gate. `signoff/core.toml` signs off the drawn core alone: the kit's
+netlist that Yosys synthesises in the build. `signoff/core.toml` signs off the drawn core alone: the kit's
 DRC, LVS, the extraction and the loop bench on the extracted core fed from ideal bias references.
 
 ## Benches
@@ -17,8 +17,7 @@ DRC, LVS, the extraction and the loop bench on the extracted core fed from ideal
 | offset | input_offset | both inputs at vcm, output at edge 8 over the nominal gain |
 | settle | settling | a 0.8 Vpp differential output step 5 ns into phase 1, against the same circuit with the last two cycles four times longer; the first sample after the step and the steady full-scale sample before it, worst of the two |
 | wakeup | wakeup | en 200 ns before and 300 ns after a rising clk edge, C3 outer plates preset to opposite rails; the last end-of-phase-2 sample by en + 10 us against the one three cycles later, set to 100 % if rdy is low |
-| powerdown | powerdown_current, powerdown_input_current | en low, clk at 1 MHz, 0.2 V across the inputs; supply and input current over four cycles, and the gated rail, run and rdy, and the current of a second power gate with its sequencer on a supply of its own |
-| powerup | powerup_rdy_low, powerup_run_time, powerup_ready_time | the gated rail starting at 0 V with the rdy flip-flop preset high, en 200 ns before and 300 ns after a rising clk edge; highest rdy in the six cycles after en, and run and rdy after en |
+| powerdown | powerdown_current, powerdown_input_current | en low, clk at 1 MHz, 0.2 V across the inputs; supply and input current over four cycles |
 | power | active_power | full-scale input changing sign every cycle, supply power over two cycles after rdy |
 | noise | input_noise | `python3 -m scgain.noisebench`: kT/C of the charge frozen on x from the capacitor values of the schematic, and the OTA and phase-2 switch terms from .noise of the core held in each phase, devices grouped by their gate nets, integrated from 10 kHz to 1 GHz; an estimate |
 | vground | virtual_ground_ratio | x at the end of both phases for two inputs; the change of x over the change of its phase-to-phase step |
