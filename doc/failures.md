@@ -139,6 +139,11 @@ leaves every shorter retry starting from the same diverged point. The fix keeps 
 the sign-off options set trtol 0.5. The amplify bench at tt took 81 to 88 s with four runs side by side,
 against 76 to 97 s at trtol 2 in the earlier records.
 
+trtol 0.5 did not remove every stop. In the CI run of commit 1da1e48 the trim check of ss_cold sample 2 at
+1.08 V and 0 C stopped at 2.2995 us, the start of the third clock ramp, where the count flip-flops toggle for
+the first time after reset and where runs had stopped with rshunt at 100 GOhm before. The last accepted point
+is the ramp's breakpoint itself, so even the shortest first step after it fails; this stop is not traced yet.
+
 ## Operating point failed at 0 C in power-down
 
 The trim check of tt sample 2 at 1.08 V and 0 C failed its operating point: gmin stepping, source stepping and
