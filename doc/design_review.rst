@@ -116,9 +116,10 @@ numbered L1 to L7.
      - Plain decks run by signoff with one set of options. Pins got their capacitance, and the stops at ss_cold
        clock edges were traced to the truncation tolerance, which also left the gain 0.13 % unconverged; the
        options set trtol 2. The remaining stops were traced to Newton failing on a long step through the kit's
-       flip-flops at a clock edge, from which the compiled PSP models do not recover; trtol 0.5 keeps that
-       step short (5 of 36 reduced decks stopped at trtol 2, none at 0.5). The operating point that failed at
-       0 C is finding D5 (doc/failures.md).
+       flip-flops at a clock edge, from which the compiled PSP models do not recover (5 of 36 reduced decks at
+       trtol 2, none at 0.5). trtol 0.5 made CI take 39 minutes and still stopped one run at the start of the
+       third clock ramp, so the options stay at trtol 2 and the stops stay open (signoff/pending). The
+       operating point that failed at 0 C is finding D5 (doc/failures.md).
      - every row in CI and every crossing run at its first try; a stopped run fails its row
    * - L4
      - The trim returned an end code for a part it could not trim, and assumed 1.5 fF of wiring at t.
@@ -177,6 +178,6 @@ numbered L1 to L7.
        held by leakage and rshunt alone, and at 0 C the operating point of one mismatch sample failed there on NaN
        from the kit's resistor model.
      - serious
-     - The bias pins thirteen of them to the rail their stack sits at in power-down with minimum devices; the five
-       inside stacked pairs stay, to keep the leakage down (514 nA against 509 nA at ff_hot).
-     - the trim check of that sample runs (doc/failures.md); every whole-stage row in CI starts from power-down
+     - Pinning thirteen of them to the rail their stack sits at let that sample run, but the CI run with the pins
+       stopped three other runs, so the bias is back without them and the finding is open.
+     - not covered: the trim check of that sample stops in CI (gain_error and timestep_stops in signoff/pending)

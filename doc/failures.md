@@ -135,14 +135,19 @@ Read from the public ngspice source of the OSDI load routine (not rebuilt here t
 installed ngspice 45): the compiled models, the kit's PSP among them, are evaluated at the last Newton
 iterate, which after a failed attempt is the point the iteration diverged to, while the built-in models start
 each time point from a prediction. One failed attempt on a long step through the flip-flop's feedback then
-leaves every shorter retry starting from the same diverged point. The fix keeps the first attempt short:
-the sign-off options set trtol 0.5. The amplify bench at tt took 81 to 88 s with four runs side by side,
-against 76 to 97 s at trtol 2 in the earlier records.
+leaves every shorter retry starting from the same diverged point. Keeping the first attempt short removes
+the stops: the sign-off options were set to trtol 0.5, and the amplify bench at tt took 81 to 88 s with four
+runs side by side, against 76 to 97 s at trtol 2 in the earlier records.
 
-trtol 0.5 did not remove every stop. In the CI run of commit 1da1e48 the trim check of ss_cold sample 2 at
+trtol 0.5 did not remove every stop, and with eight runs side by side it made every whole-stage transient
+about 1.6 times longer (amplify at tt 126 s against 76 s), so CI took 39 minutes against the 30 of the plan.
+The options are back at trtol 2, and the stops are listed open. In the CI run of commit 1da1e48 the trim check of ss_cold sample 2 at
 1.08 V and 0 C stopped at 2.2995 us, the start of the third clock ramp, where the count flip-flops toggle for
 the first time after reset and where runs had stopped with rshunt at 100 GOhm before. The last accepted point
-is the ramp's breakpoint itself, so even the shortest first step after it fails; this stop is not traced yet.
+is the ramp's breakpoint itself, so even the shortest first step after it fails. The CI run of commit c7ec224
+at trtol 2 stopped the trim check of tt sample 2 at 1.32 V and 0 C at the same 2.2995 us. Both runs had
+found their operating point only by source stepping, after gmin stepping failed, so the state that source
+stepping leaves in the sequencer's floating flip-flop nodes is the next suspect; it is not traced yet.
 
 ## Operating point failed at 0 C in power-down
 
@@ -155,7 +160,9 @@ them far enough for the resistor model to fail. The bias now pins thirteen of th
 already sits at with minimum devices (spice/bias.spice), so no off device takes a larger voltage; the five
 left (nsw, pd5, pc2, pc4, vds1) lie inside stacked pairs that keep the leakage down. The same deck then finds its
 operating point by source stepping and runs: gain 4.00024 at trtol 2 and 4.00023 at trtol 0.5. The power-down
-current at ff_hot moved from 509 to 514 nA. Every device added to the netlist shifts the seeded mismatch draws
+current at ff_hot moved from 509 to 514 nA. The CI run with the pins at trtol 2 (commit c7ec224) then stopped
+three runs (two offset samples and a trim check, two of them at 2.2995 us), against one in the run without
+them, so the bias is back at its previous netlist and the stage at the design of commit 32ae420. Every device added to the netlist shifts the seeded mismatch draws
 of the devices after it, so a sample number names a different set of mismatch values before and after.
 
 ## Power gating stopped every transient at the rail ramp

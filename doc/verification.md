@@ -26,7 +26,7 @@ DRC, LVS, the extraction and the loop bench on the extracted core fed from ideal
 | core loop | ota_stability of `signoff/core.toml` | the loop bench on the extracted core alone, with unit currents into NU and PU diodes and the divider taps as ideal references |
 
 Every whole-stage bench is a plain deck that signoff runs with one set of options: gear integration, reltol
-5e-4, abstol 1e-11, vntol 1e-5, rshunt 1 TOhm and trtol 0.5 (doc/failures.md has the reasons). Every transient
+5e-4, abstol 1e-11, vntol 1e-5, rshunt 1 TOhm and trtol 2 (doc/failures.md has the reasons). Every transient
 bench starts from the operating point with en low, holds en low for 100 ns so that every flip-flop is reset,
 drives clk and en from a hub buffer with 300 fF of line, puts 200 fF on each input pin, and reads its samples on
 the rising edge of the clk pin. The loop and noise benches give x and cmfb their DC level through bench-only
