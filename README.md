@@ -66,8 +66,11 @@ mismatch samples it names.
 The core alone (`signoff/core.toml`) signs off: the kit's DRC with no error, LVS matched, and the OTA phase
 margin of 92.4 deg on its extraction. The stage ended that run with SIGNOFF FAIL, because one trim check
 stopped in ngspice (doc/failures.md); the gain_error row has since been listed open in `signoff/pending` with
-its figure. The rows that are not met or not built, and the stops, are listed in
-`signoff/pending`, with the figure and the reason.
+its figure. The same design ran again on a clean clone at commit 328f65e: core SIGNOFF PASS, and the stage
+SIGNOFF OPEN with the same stopped trim check. Attempts against the stops and the power-down current (trtol
+0.5, pinned bias stack nodes, a power gate for the sequencer, a clock generator cut for leakage) are in
+doc/failures.md; none is in the stage yet. The rows that are not met or not built, and the stops, are listed
+in `signoff/pending`, with the figure and the reason.
 
 ![Core layout](doc/core_layout.png)
 

@@ -64,7 +64,7 @@ mismatch samples of each row.
 ![Gain against trim code, tt, schematic before the core was drawn](trim_codes.png)
 
 The power-down current misses its limit because the sequencer's kit cells and the clock generator leak about
-420 nA at ff_hot with en low. A power gate for the sequencer alone (doc/pgate.md) brought the stage to 350 nA,
+440 nA at ff_hot with en low. A power gate for the sequencer alone (doc/pgate.md) brought the stage to 350 nA,
 and a clock generator redrawn for leakage to 170 nA, but ngspice does not yet simulate either through every
 bench (doc/failures.md), so neither is in the stage.
 

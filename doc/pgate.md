@@ -2,7 +2,9 @@
 
 The power gate is not in the stage yet. Its power-up bench runs at ss_cold and ff_hot, but a wakeup run at
 ss_cold stopped ngspice 40 ns after en, at the rail ramp (doc/failures.md), and every whole-stage bench raises
-en. The stage runs the sequencer from vdd with en as its reset until the ramp simulates.
+en. The stage runs the sequencer from vdd with en as its reset until the ramp simulates. The power-up bench presets
+the rdy flip-flop through the instance name Xff_rdy, which tools/seq_spice.py wrote at commit 9c77861 and no
+longer writes, so that naming must come back with the gate.
 
 The sequencer's kit cells leak about 174 nA at ff_hot, so they run from a gated rail, vddq, that the power gate
 (spice/pgate.spice) switches from vdd. The clock generator, the bias and the core stay on the always-on supply.
