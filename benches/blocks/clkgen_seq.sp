@@ -20,7 +20,7 @@ ven enr 0 pwl(0 0 100n 0 101n {enon*vdd} 7.5u {enon*vdd} 7.501u 0 7.8u 0 7.801u 
 ren enr en 100
 
 xcg vddcg 0 clk en run clkg p1 p1b p1e p1eb p2 p2b p1i p1ib p2t p2tb park parkb clkgen
-xsq vddsq 0 clkg en run rdy seq
+xsq vddsq 0 clkg en en run rdy seq
 
 * loads
 cp1 p1 0 300f

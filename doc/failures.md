@@ -213,6 +213,23 @@ resolve together. Every whole-stage bench raises en, so the power gate is not in
 simulates; spice/pgate.spice and benches/powerup.sp are kept for it, and the power-down row stays open at
 514 nA.
 
+## Clock generator cut for leakage, later version
+
+A later version of the cut clock generator (kept outside the stage at build/h_cg/repo, commit fbfc4e5, not yet
+in the stage for want of a CI run) traced the failed operating point with a supply sweep: near 0.15 V of supply
+during source stepping the weak charging PMOS of a delay cell loses against rshunt and the phase loops snap
+over. A small hold pair in each delay cell and one forcing device per generator, active only while run is low
+and acting on the line that turns off first, removed it: no failure in 314 operating points over corners,
+mismatch and 0 to 85 C, against 11 of 128 before. In 5 of them the accepted point carried up to 1.3 uA of
+supply current error, which the first transient step corrects. Its block leaks 61.6 nA at ff_hot with en low
+(from 244 nA), meets every timing target of the block bench at tt, ss_cold and ff_hot with the worst 300 fF
+edge at 1.26 ns (ss_cold), and reads settling 0.0020 % at ss_cold on the extracted core. It has 235 devices
+against 172, so its transients take about 1.75 times as long. Two more findings of that work: `set rndseed`
+in .spiceinit does not make the kit's mismatch draws repeatable, `.option seed` does; and a single-finger PMOS
+wider than about 15 um reads up to 35 times less off current in the kit's model, so every device stays at
+5 um or less. The block bench benches/blocks/clkgen_seq.sp had not followed the sequencer's rst_n port and
+stopped on "Too few parameters"; it now ties rst_n to en.
+
 ## Extracted core simulated 1.6 times slower than the schematic
 
 Magic extracts every finger of a device as a device of its own, 400 for the 142 of the schematic, and an
