@@ -156,10 +156,10 @@ the transient operating point all ended on NaN in every node. The kit's OSDI res
 bias resistors warned that the voltage to its body passed vmax just before, and with ideal resistors in their
 place (a diagnostic copy) source stepping found the point. With en low, eighteen stack nodes of the bias
 sat between two devices that are both off, held by nothing but leakage and rshunt, and the iteration moved
-them far enough for the resistor model to fail. The bias now pins thirteen of them to the rail their stack
-already sits at with minimum devices (spice/bias.spice), so no off device takes a larger voltage; the five
-left (nsw, pd5, pc2, pc4, vds1) lie inside stacked pairs that keep the leakage down. The same deck then finds its
-operating point by source stepping and runs: gain 4.00024 at trtol 2 and 4.00023 at trtol 0.5. The power-down
+them far enough for the resistor model to fail. Pinning thirteen of them to the rail their stack already
+sits at with minimum devices, so that no off device takes a larger voltage, was tried; the five
+left (nsw, pd5, pc2, pc4, vds1) lie inside stacked pairs that keep the leakage down. With the pins the same deck found its
+operating point by source stepping and ran: gain 4.00024 at trtol 2 and 4.00023 at trtol 0.5. The power-down
 current at ff_hot moved from 509 to 514 nA. The CI run with the pins at trtol 2 (commit c7ec224) then stopped
 three runs (two offset samples and a trim check, two of them at 2.2995 us), against one in the run without
 them, so the bias is back at its previous netlist and the stage at the design of commit 32ae420. Every device added to the netlist shifts the seeded mismatch draws
