@@ -29,10 +29,13 @@ $(SEQ): rtl/seq.sv tools/synth_seq.sh tools/seq_spice.py $(VENV)/installed
 	$(PYTHON) tools/seq_spice.py build/seq/seq.json $@
 
 # core layout from the kit PCells, and its picture
+# The kit's PCell library writes and deletes a fixed file name in TMPDIR while it loads, so two KLayout
+# processes that load it at once can break each other: the layout gets a TMPDIR of its own.
 LAYOUT := build/layout/core.gds
 layout: $(LAYOUT)
 $(LAYOUT): layout/core.py layout/amp.py layout/capnet.py layout/drawing.py layout/pcells.py $(VENV)/installed
-	$(PYTHON) layout/core.py
+	@mkdir -p build/tmp/layout
+	TMPDIR=$(CURDIR)/build/tmp/layout $(PYTHON) layout/core.py
 
 # Magic's extraction of the core, with its parallel fingers merged for simulation speed
 EXTRACTED := build/extracted/core_merged.spice

@@ -3,13 +3,11 @@
 
 import csv
 import os
+import re
+import shutil
 import subprocess
-import sys
 
 import numpy as np
-
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from corners import CORNERS, header, prepare_rundir, run_ngspice, parse_values  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 TOP = os.path.dirname(HERE)
@@ -25,6 +23,49 @@ DELAY_LOAD_FF = [2, 5, 10]
 LEAD_LN = [2.0, 4.0, 8.0]
 LEAD_CAP_UM = [0.0, 1.0, 1.5]
 PERIOD_NS = 40.0
+
+# sweep corners, with the sweep's own model lines
+CORNERS = {
+    "tt": {"lib": "mos_tt", "vdd": 1.2, "temp": 27},
+    "ss_cold": {"lib": "mos_ss", "vdd": 1.08, "temp": 0},
+    "ff_hot": {"lib": "mos_ff", "vdd": 1.32, "temp": 85},
+}
+
+
+def header(corner):
+    values = CORNERS[corner]
+    return (f".param vdd={values['vdd']}\n"
+            f".temp {values['temp']}\n"
+            f".lib cornerMOSlv.lib {values['lib']}\n")
+
+
+def prepare_rundir(rundir):
+    os.makedirs(rundir, exist_ok=True)
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    shutil.copy(os.path.join(pdk_root, "ihp-sg13g2/libs.tech/ngspice/.spiceinit"),
+                os.path.join(rundir, ".spiceinit"))
+
+
+def run_ngspice(deck_path, rundir, log_path):
+    env = dict(os.environ)
+    env.setdefault("PDK_ROOT", "/opt/pdk")
+    env["PDK"] = "ihp-sg13g2"
+    env["OMP_NUM_THREADS"] = "1"
+    with open(log_path, "w") as log:
+        subprocess.run(["ngspice", "-b", os.path.abspath(deck_path)], cwd=rundir,
+                       stdout=log, stderr=subprocess.STDOUT, env=env, check=False)
+    with open(log_path) as f:
+        return f.read()
+
+
+def parse_values(text):
+    values = {}
+    for match in re.finditer(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
+        try:
+            values[match.group(1).lower()] = float(match.group(2))
+        except ValueError:
+            pass
+    return values
 
 
 def driver_deck(corner):

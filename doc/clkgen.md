@@ -92,21 +92,25 @@ takes the pin order of every cell from the `.subckt` lines of the kit's cell SPI
 
 ## Testbench
 
-`benches/blocks/clkgen_seq.sp` connects the clock generator to the generated sequencer, drives `clk` at
-1 MHz with 1 ns edges through 100 Ohm and 300 fF, raises `en` at 100 ns and pulses it low for 300 ns at
-7.5 us. A second transient repeats the run with `en` held low to measure the power-down current. Run it at the
-three corners with
+`benches/clkgen.sp` is a plain deck that `signoff` runs at any corner of the configuration. It connects the
+clock generator to the generated sequencer, each on its own supply so that their currents read apart, drives
+`clk` at 1 MHz with 1 ns edges through 100 Ohm and 300 fF, raises `en` at 100 ns and pulses it low for
+300 ns at 7.5 us. A second transient repeats the run with `en` held low to measure the power-down current.
+Run it at one corner with
 
 ```
-python3 tools/run_bench.py benches/blocks/clkgen_seq.sp tt ss_cold ff_hot
+signoff sim signoff/scgain.toml clkgen --corner ss_cold --samples 0 --out build/sim/clkgen
 ```
 
-which writes a corner header after the title line into `build/run/<bench>_<corner>/` and prints every
-`name = value` result.
+Three rows of the project's own configuration hold its figures at every corner: the non-overlap gap
+(`clock_nonoverlap`, at least 5 ns), the lead of p1e (`clock_early_lead`, 3 to 5 ns) and the time from `en`
+to `rdy` (`ready_time`, at most 9 us).
 
 ## Results
 
-Results from the schematic testbench, one run at each corner, 50 % crossings.
+Results from the schematic testbench of the earlier block runner, one run at each corner, 50 % crossings. The
+plain deck read the same figures at tt (gap 8.25 ns, lead 3.34 ns, rdy 7.27 us, `signoff sim` of this
+landing); CI runs it at all three corners.
 
 | Result | tt | ss_cold | ff_hot | Target |
 |--------|----|---------|--------|--------|

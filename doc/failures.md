@@ -215,8 +215,7 @@ simulates; spice/pgate.spice and benches/powerup.sp are kept for it, and the pow
 
 ## Clock generator cut for leakage, later version
 
-A later version of the cut clock generator (kept outside the stage at build/h_cg/repo, commit fbfc4e5, not yet
-in the stage for want of a CI run) traced the failed operating point with a supply sweep: near 0.15 V of supply
+A later version of the cut clock generator traced the failed operating point with a supply sweep: near 0.15 V of supply
 during source stepping the weak charging PMOS of a delay cell loses against rshunt and the phase loops snap
 over. A small hold pair in each delay cell and one forcing device per generator, active only while run is low
 and acting on the line that turns off first, removed it: no failure in 314 operating points over corners,
@@ -229,6 +228,16 @@ in .spiceinit does not make the kit's mismatch draws repeatable, `.option seed` 
 wider than about 15 um reads up to 35 times less off current in the kit's model, so every device stays at
 5 um or less. The block bench benches/blocks/clkgen_seq.sp had not followed the sequencer's rst_n port and
 stopped on "Too few parameters"; it now ties rst_n to en.
+That netlist was never committed. It lived in a working folder outside the repository that was later removed,
+so it is lost, and the power-down row waits for the cut to be redrawn from this record together with the
+power gate.
+
+## Layout script failed while another KLayout loaded the kit
+
+`make extraction` stopped in layout/core.py with FileNotFoundError on /tmp/via_stack_code_pre.py while a
+second checkout built its layout at the same time. The kit's PCell library writes a preprocessed copy of each
+PCell module under a fixed name in TMPDIR, loads it and deletes it, so two processes that load the library at
+once delete each other's file. The Makefile now gives the layout script a TMPDIR of its own under build/.
 
 ## Extracted core simulated 1.6 times slower than the schematic
 
