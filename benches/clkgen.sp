@@ -38,6 +38,11 @@ echo "clkgen: transient with the en restart"
 * start from zero with the supplies ramping, since the phase loops have no unique operating point
 tran 20n 15.6u uic
 
+* keep the waveforms for the datasheet's timing figure
+set wr_singlescale
+set wr_vecnames
+wrdata clkgen_wave.txt v(clk) v(en) v(p1) v(p1e) v(p2) v(run) v(rdy)
+
 let vh = vecmax(v(vddcg))/2
 let vl = vecmax(v(vddcg))/10
 

@@ -36,6 +36,11 @@ tran 10n $&tend
 let vd = v(outp)-v(outn)
 meas tran steady find vd when v(clk)=$&vhalf rise=8
 meas tran step find vd when v(clk)=$&vhalf rise=9
+
+* keep the waveform for the datasheet's settling curve
+set wr_singlescale
+set wr_vecnames
+wrdata settle_wave.txt vd v(clk)
 alterparam tlong=4u
 reset
 tran 10n $&tend
