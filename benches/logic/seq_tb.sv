@@ -25,7 +25,9 @@ module seq_tb;
     int checks = 0;
     int failures = 0;
     int unknown_outputs = 0;
-    time worst_delay = 0;
+    realtime worst_delay = 0;
+    int falls_in_state [RDY_EDGE + 2];
+    int rises_with_edge = 0;
     string section = "start";
 
     seq dut (.clkg(clkg), .en(en), .rst_n(en), .run(run), .rdy(rdy));
@@ -40,12 +42,15 @@ module seq_tb;
     int edges = 0;
     bit edge_with_rise = 0;
     bit [1:0] readings = 2'b11;
-    time rise_time = 0;
+    realtime rise_time = 0;
     bit tracking = 0;
 
     always @(posedge clkg)
         if (en === 1'b1) begin
-            if ($time == rise_time) edge_with_rise = 1;
+            if ($realtime == rise_time) begin
+                edge_with_rise = 1;
+                rises_with_edge++;
+            end
             else edges++;
         end
 
@@ -98,8 +103,10 @@ module seq_tb;
     // drive en and check just after it
     task automatic set_en(input logic level);
         if (en === level) return;
+        if (level === 1'b0 && en === 1'b1 && tracking)
+            falls_in_state[edges < RDY_EDGE + 1 ? edges : RDY_EDGE + 1]++;
         if (level === 1'b1) begin
-            rise_time = $time;
+            rise_time = $realtime;
             edges = 0;
             edge_with_rise = 0;
             readings = 2'b11;
@@ -122,9 +129,9 @@ module seq_tb;
     // time from en to rdy
     always @(posedge rdy)
         if (tracking && en === 1'b1) begin
-            if ($time - rise_time > worst_delay) worst_delay = $time - rise_time;
-            if ($time - rise_time > RDY_LIMIT)
-                fail($sformatf("rdy rose %0t ns after en, later than %0t ns", $time - rise_time, RDY_LIMIT));
+            if ($realtime - rise_time > worst_delay) worst_delay = $realtime - rise_time;
+            if ($realtime - rise_time > RDY_LIMIT)
+                fail($sformatf("rdy rose %0.0f ns after en, later than %0d ns", $realtime - rise_time, RDY_LIMIT));
         end
 
     // load a power-up state into the flip-flops
@@ -213,6 +220,7 @@ module seq_tb;
 
     initial begin
         int widths [3];
+        int fewest_falls;
         widths = '{1, 300, 2000};
 
         // power up with every flip-flop unknown and en low
@@ -276,18 +284,31 @@ module seq_tb;
         section = "unknown flip-flops";
         @(negedge clk);
         #100 load_state(2'bxx, 3'bxxx, 1'bx, 1'bx);
+        checks++;
+        if (!unknown({run, rdy})) fail($sformatf("unknown state not loaded: run %b, rdy %b", run, rdy));
         tracking = 1;
         set_en(1'b0);
         #2000 set_en(1'b1);
         #12000 set_en(1'b0);
         #2000;
 
+        // cases reached
+        section = "coverage";
+        fewest_falls = falls_in_state[0];
+        for (int state = 0; state <= RDY_EDGE + 1; state++) begin
+            if (falls_in_state[state] == 0) fail($sformatf("en never fell %0d clkg edges after it rose", state));
+            if (falls_in_state[state] < fewest_falls) fewest_falls = falls_in_state[state];
+        end
+        if (rises_with_edge == 0) fail("en never rose together with a clkg edge");
+        $display("seq_tb: en fell in each of states 0 to %0d at least %0d times, rose with a clkg edge %0d times",
+                 RDY_EDGE + 1, fewest_falls, rises_with_edge);
+
         // summary
         $display("seq_tb: %0d checks, %0d failures, %0d unknown outputs", checks, failures, unknown_outputs);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
-        $display("worst_rdy_delay_ns = %0d", worst_delay);
+        $display("worst_rdy_delay_ns = %0.0f", worst_delay);
         $display("seq_tb done");
         $finish;
     end
