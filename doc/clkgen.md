@@ -80,7 +80,7 @@ flip-flops.
 | run | out | releases the phases |
 | rdy | out | stage ready |
 
-Port order of the generated netlist: `seq vdd vss clkg en run rdy`.
+Port order of the generated netlist: `seq vdd vss clkg en rst_n run rdy`.
 
 ### Building the netlist
 

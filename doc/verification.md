@@ -23,6 +23,8 @@ DRC, LVS, the extraction and the loop bench on the extracted core fed from ideal
 | vground | virtual_ground_ratio | x at the end of both phases for two inputs; the change of x over the change of its phase-to-phase step |
 | loop | ota_stability, cmfb_stability | Middlebrook voltage and current injection between the OTA outputs (core pins otap, otan) and the network's outputs, differential and common mode, in both phase networks with the switches held |
 | startup | bias_startup | the bias block alone with its gate loads, from en rising to the unit currents within 5 % |
+| clkgen | clock_nonoverlap, clock_early_lead, ready_time (project rows) | the clock generator and the synthesised sequencer alone on their own supplies, clk at 1 MHz through 100 Ohm and 300 fF, en restarted by a 300 ns low pulse, then en held low for the blocks' power-down current |
+| logic | logic_bench, logic_unknown | `python3 -m scgain.logicbench`: the Icarus testbench benches/logic/seq_tb.sv with its reference model and reset test, on the RTL and on the gate netlist that Yosys synthesises (doc/seq.md); no corner applies |
 | core loop | ota_stability of `signoff/core.toml` | the loop bench on the extracted core alone, with unit currents into NU and PU diodes and the divider taps as ideal references |
 
 Every whole-stage bench is a plain deck that signoff runs with one set of options: gear integration, reltol
