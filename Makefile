@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SEQ := build/seq/seq.spice
 
-.PHONY: all seq layout extraction rules check test signoff tables crossings mismatch codes clean
+.PHONY: all seq flow layout extraction rules check test signoff tables crossings mismatch codes clean
 
 # the command benches run python3 from PATH, so the environment goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -27,6 +27,11 @@ seq: $(SEQ)
 $(SEQ): rtl/seq.sv tools/synth_seq.sh tools/seq_spice.py $(VENV)/installed
 	sh tools/synth_seq.sh rtl/seq.sv build/seq
 	$(PYTHON) tools/seq_spice.py build/seq/seq.json $@
+
+# sequencer through the ORFS flow, from an empty folder each time
+flow: $(VENV)/installed
+	rm -rf build/flow/seq
+	$(PYTHON) -m scgain.flowbench build/flow/seq
 
 # core layout from the kit PCells, and its picture
 LAYOUT := build/layout/core.gds
@@ -107,4 +112,4 @@ codes: $(SEQ) $(EXTRACTED)
 	$(PYTHON) tools/plot_codes.py build/codes/amplify.log doc/trim_codes.png
 
 clean:
-	rm -rf build/seq build/signoff
+	rm -rf build/seq build/signoff build/flow
