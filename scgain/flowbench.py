@@ -8,7 +8,8 @@ import sys
 import time
 from pathlib import Path
 
-SCRIPT = "flow/seq/run.sh"
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "flow/seq/run.sh"
 CORNERS = ("slow", "fast")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -106,10 +107,10 @@ def main(argv):
 
     # run the flow
     start = time.monotonic()
-    print(f"flow bench: sh {SCRIPT} {folder}", flush=True)
-    result = subprocess.run(["sh", SCRIPT, folder])
+    print(f"flow bench: sh {SCRIPT.relative_to(ROOT)} {folder}", flush=True)
+    result = subprocess.run(["sh", str(SCRIPT), folder])
     if result.returncode:
-        raise FlowError(f"{SCRIPT} exited with {result.returncode}")
+        raise FlowError(f"{SCRIPT.relative_to(ROOT)} exited with {result.returncode}")
     print(f"flow bench: flow and timing took {time.monotonic() - start:.0f} s", flush=True)
 
     # report the figures

@@ -23,11 +23,9 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # floorplan
-# The platform's power ring sits 4.5 um outside the core and is 16.5 um wide in all, so the core keeps 20 um
-# from the die edge.
+# The platform's power ring reaches 16.5 um beyond the core, so the core keeps 20 um from the die edge.
 export DIE_AREA = 0 0 140 140
 export CORE_AREA = 20 20 120 120
-export PLACE_DENSITY = 0.35
 export MAKE_TRACKS = $(SEQ_FLOW_DIR)/make_tracks.tcl
 
 # timing repair
@@ -44,5 +42,6 @@ export CTS_BUF_DISTANCE = 100
 # routing
 export FASTROUTE_TCL = $(SEQ_FLOW_DIR)/fastroute.tcl
 
-# Decap cells are left out of the fill, because placed after routing they break the routed rules.
+# Filler cells only, without the platform's decap cells. Fill is placed after detailed routing, and the decap
+# cells carry Metal1 inside the cell that the router never saw.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
