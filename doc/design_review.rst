@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design work and again after its first revision. The table keeps the fatal and
 serious findings with the fix that the design carries and the test or run that covers each. The cases of the
-second review of the plan follow it, numbered R1 to R4, and the findings of the review of the first landing,
-numbered L1 to L7.
+second review of the plan follow it, numbered R1 to R4, the findings of the review of the first landing,
+numbered L1 to L7, and those found while drawing and building, numbered D1 onwards.
 
 .. list-table::
    :header-rows: 1
@@ -107,9 +107,11 @@ numbered L1 to L7.
      - fatal
      - rtl/seq.sv converges from every state: the count saturates and rdy follows run. The power gate's
        always-on power-good (rail detector and two delays) holds the reset and the outputs until the rail is up.
-     - benches/powerup.sp (rail from 0 V, rdy flip-flop preset high, en 200 ns before and 300 ns after a clk
-       edge) met at ss_cold and ff_hot, but is not in CI while the gate is not in the stage (signoff/pending);
-       the logic bench comes with the sequencer's verification
+     - logic bench (logic_bench, logic_unknown): all 128 flip-flop states loaded with en high on the RTL and on
+       the synthesised gate netlist, and every flip-flop at x at start-up; the earlier RTL with the stuck state
+       failed it in 414 checks. benches/powerup.sp (rail from 0 V, rdy flip-flop preset high, en 200 ns before
+       and 300 ns after a clk edge) met at ss_cold and ff_hot, but is not in CI while the gate is not in the
+       stage (signoff/pending)
    * - L3
      - A runner of the project's own repeated runs that ngspice stopped on with other integration settings.
      - serious
@@ -142,9 +144,11 @@ numbered L1 to L7.
    * - L7
      - Three runners of the project's own kept corner tables beside the configuration.
      - minor
-     - The stage runner is gone. The OTA and clock generator block benches become plain decks with the model,
-       which uses them.
-     - not covered yet; listed in signoff/pending
+     - Every runner of the project's own is gone, and the corners live in the configuration alone. The OTA
+       checks are plain decks (benches/ota_dc.sp, ota_ac.sp, ota_tran.sp) and so is the clock generator and
+       sequencer check (benches/clkgen.sp); the sizing sweeps outside CI keep their own model lines.
+     - the OTA rows and the clock rows (clock_nonoverlap, clock_early_lead, ready_time) of signoff/scgain.toml
+       at every corner in CI
    * - D1
      - Found while drawing: the drawn x node carries about 85 fF of wiring a side against the 20 fF estimate,
        and each C2 unit about 0.09 fF more than a C1 unit, so the extracted gain at tt sits 0.05 % below the
@@ -181,3 +185,24 @@ numbered L1 to L7.
      - Pinning thirteen of them to the rail their stack sits at let that sample run, but the CI run with the pins
        stopped three other runs, so the bias is back without them and the finding is open.
      - not covered: the trim check of that sample stops in CI (gain_error and timestep_stops in signoff/pending)
+   * - D6
+     - Found while building: the kit's PCell library writes and deletes a fixed file name in TMPDIR while it
+       loads, so two KLayout processes that load it at once broke the layout script.
+     - minor
+     - The Makefile gives the layout script a TMPDIR of its own.
+     - not covered by a test; a layout build that fails stops CI
+   * - D7
+     - Found while building the logic bench: Icarus 13 does not compile the kit's cell models (an ifnone path
+       beside an edge-sensitive one), so the gate netlist could not be simulated as shipped.
+     - minor
+     - The logic bench writes a copy of the models without their timing blocks and runs the gate netlist at
+       zero delay; timing is judged by the flow's slack rows on the routed sequencer.
+     - logic_bench on the gate netlist; logic_setup_slack and logic_hold_slack
+   * - D8
+     - Found while building the flow: en and rst_n reach the sequencer asynchronously, and clkg is clk AND en,
+       so the reset can be released on a clock edge.
+     - minor
+     - None needed: at the first clkg edge after release every flip-flop except the first synchroniser stage
+       loads its reset value again, so a missed edge delays rdy by one cycle (at most 8.0 us against 9 us). The
+       flow bounds en and rst_n by a 5 ns maximum delay and takes them out of hold analysis.
+     - logic bench (en rising on each clock edge and phase, rdy within 9 us); ready_time row
