@@ -43,3 +43,14 @@ The kit's KLayout DRC, LVS and the extraction run in `signoff run signoff/core.t
 bench on the extracted core fed from ideal bias references (`benches/core_loop.sp`). `make rules` runs the
 project's own LU.b and wide-line spacing check (`scgain.rules`) on the drawn core. The planted layout fault
 `core_xn_track` draws xn on the outn track, and LVS reports the short.
+## Port changes against the plan
+
+The blocks carry a few ports more than the plan lists. capnet and core take the park pair and the phases p1i
+(p1 or park) and p2t (p2 and not park) from the clock generator, which makes them; capnet also takes vdd and
+vss for its switch wells and trim buffers and brings out the trim nodes tp and tn as probe nodes. cmfb
+takes nbias, the reference of its switched capacitors, and vdd and vss. The C2 output switches follow p2t, so
+they are open while the stage is parked.
+
+The core brings out the OTA's outputs as otap and otan, apart from the network's outp and outn, and the stage
+joins them, so that the loop bench can break the loop at drawn pins. It also brings out x (xp, xn) and cmfb for
+the loop and noise benches. The sequencer has a reset port of its own (rst_n), which the stage ties to en.

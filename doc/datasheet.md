@@ -1,25 +1,19 @@
 # scgain datasheet
 
-scgain amplifies a differential sensor signal by 4 for the hub's ADC. In phase 1 (clk high) the auxiliary
-capacitors C3 and C4 drive the output to nearly its final value while the OTA's error is stored on the input
-and feedback capacitors C1 and C2. In phase 2 (clk low) C1 takes the input and C2 the output, and the stored
-error cancels the OTA's offset and most of its finite-gain error. The result is sampled by the ADC on the
-rising edge of clk.
+scgain is a fully differential switched-capacitor amplifier with a gain of 4, placed ahead of the sensor hub's
+ADC. It is built from IHP SG13G2 sg13_lv devices and cap_cmim capacitors, and runs from 1.08 to 1.32 V and 0 to
+85 C on a 1 MHz clock. The OTA's offset and finite gain are compensated as Haug, Maloberti and Temes describe
+("Switched-capacitor circuits with low op-amp gain sensitivity"). In phase 1 (clk high) the auxiliary
+capacitors C3 and C4 drive the output to nearly its final value while the OTA's error is stored on the input and
+feedback capacitors C1 and C2. In phase 2 (clk low) C1 takes the input and C2 the output, and the stored error
+cancels the offset and most of the finite-gain error. The ADC samples the output on the rising edge of clk.
+A 4-bit static trim sets the feedback capacitor in steps of about 0.1 %, so that each part can be trimmed to a
+gain of 4 at test.
 
-## Operating conditions
+The macro is power-gated by the hub between bursts. With en low it draws no bias current and its clock stops at
+the first gate, and after en rises it signals a valid output on rdy.
 
-| Parameter | Value |
-|---|---|
-| Supply | 1.08 to 1.32 V |
-| Temperature | 0 to 85 C |
-| Clock | 1 MHz, 50 % duty cycle; high is phase 1 |
-| Input common mode | VDD/2; the crossing runs cover VDD/2 +- 0.1 V at ss_cold |
-| Input range | 0.2 Vpp differential |
-| Output range | 0.8 Vpp differential around VDD/2, 1 pF load a side |
-| Input window | the input may change only in the first 30 ns of phase 1 |
-| Trim | 4 static bits, about 0.1 % a step from -0.75 % to +0.75 % of C2, code 8 in the middle |
-
-## Capacitors
+## Capacitor network
 
 | Group | Value a side | Units | Phase 1 | Phase 2 |
 |---|---|---|---|---|
@@ -27,63 +21,136 @@ rising edge of clk.
 | C2, feedback | 0.625 pF and trim | 5 | outer plate to vcm | outer plate on the output |
 | C3, auxiliary input | 2.5 pF | 20 | outer plate on the input, inner plate on x | outer plates tied, inner plate to vcmi |
 | C4, auxiliary feedback | 0.625 pF | 5 | between the output and x | outer plate to vcm, inner plate to vcmi |
-| Trim | 15 units of 5 fF through a 5 fF series capacitor | 16 | | each group to its own or the opposite C2 outer plate |
+| Trim | 15 units of 5 fF through a 5 fF series capacitor | 16 codes | | each group to its own or the opposite C2 outer plate |
 
-## Start-up and power-down
+## Pins
 
-When en rises, the bias starts at once, and the clock generator holds phase 2 for four clock cycles while the
-sequencer synchronises en. During that time x is held at vcmi, the C2 outer plates at vcm and the C3 outer
-plates on the inputs, so the first phase 1 starts from a known charge whatever the power-down lasted. rdy rises
-six cycles after synchronisation, 7.3 us after en in the benches. With en low the clock stops at the first gate,
-the bias and the divider draw no current, and x, t, cmfb and the outputs are held at 0 V.
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| inp, inn | input | differential input, common mode VDD/2, 0.2 Vpp differential full scale |
+| outp, outn | output | outp - outn = -4 (inp - inn) is held at the end of phase 2, common mode VDD/2, 1 pF load a side |
+| clk | input | 1 MHz, 50 % duty cycle, high is phase 1 (predict) and low is phase 2 (amplify) |
+| en | input | high powers the stage; low stops the clock at the first gate and resets the sequencer |
+| trim3..trim0 | input | static gain trim, code 8 in the middle, a higher code lowers the gain |
+| rdy | output | high once the stage has run six cycles after en was synchronised |
+
+The sign of the gain follows from the inverting phase-2 network. The benches read the gain as the change of
+the output over the change of the input, which is 4 in magnitude.
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply | 1.08 to 1.32 V |
+| Temperature | 0 to 85 C |
+| Clock | 1 MHz, 50 % duty cycle, edges of 1 ns or slower into the pin |
+| Input common mode | VDD/2 (the crossing runs cover VDD/2 +- 0.1 V at ss_cold) |
+| Source impedance | up to 1 kOhm a side with the pin's 200 fF |
+| Input window | the input may change only in the first 30 ns of phase 1 |
+| Output load | 1 pF a side |
+
+## Timing
+
+![Timing of clk, en, the phases, run and rdy at tt, schematic](timing.png)
+
+The figure comes from the clock generator and sequencer bench (`benches/clkgen.sp`) at tt on the schematic.
+While run is low the clock generator holds phase 2. When run rises, each rising clk edge ends phase 2 (p2
+falls) and starts phase 1 (p1 rises after the non-overlap gap), and each falling edge ends phase 1: p1e falls
+first, so that the switches on the OTA input side of C3 and C4 open before the rest, then p1 falls and p2 rises.
+The ADC must sample on the rising clk edge, which is the end of phase 2.
+
+| Parameter | Value | Source |
+|---|---|---|
+| Non-overlap gap between p1 and p2, shortest | at least 7.9 ns (ff_hot), limit 5 ns | clkgen bench, schematic |
+| p1e falls before p1 | 3.3 to 4.3 ns, limit 3 to 5 ns | clkgen bench, schematic |
+| p2 falls after the rising clk edge | 0.6 to 1.4 ns | clkgen bench, schematic |
+| run after en | 3.27 us (edge 4 of clkg) | clkgen bench, schematic |
+| rdy after en | 7.27 us, up to 8.0 us when en rises on a clk edge, limit 9 us | clkgen and logic benches |
 
 ## Characteristics
 
-Figures from the CI run at commit ad1d53f recorded in doc/verification.md, on the extracted core with the bias
-block, clock generator and sequencer from their schematics, worst case over the corners, temperatures and
-mismatch samples of each row.
+Unless a row says otherwise, every figure is the worst over tt, ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff,
+1.32 V, 85 C), at 0 and 85 C where the row asks for it, and over the mismatch samples it names. "Extracted"
+means the whole stage with the drawn core's extraction (OTA, CMFB and capacitor network) and the bias block,
+clock generator and sequencer from their schematics, the sequencer as kit cells at transistor level. The run
+is the `signoff run` of `.ci/run` named under each table, recorded in doc/verification.md.
 
-| Parameter | Condition | Figure | Limit |
-|---|---|---|---|
-| Gain at code 8 | tt | 3.9960 | 3.97 to 4.03 |
-| Gain at code 8 | every corner, 3 samples | 3.9943 to 3.9987 | 3.97 to 4.03 |
-| Gain error after trim | trimmed at 1.2 V and 27 C, held over 1.08 to 1.32 V and 0 to 85 C, 11 of 12 samples | -0.062 to +0.059 % | +-0.15 % |
-| Trim step | from the extracted wiring at t | 0.102 % | |
-| Input offset | mean plus 3 sigma, 16 samples | 0.054 mV | 1 mV |
-| Settling error of a 0.8 Vpp step | end of phase 2, 1 pF a side | 0.0019 % | 0.05 % |
-| Output error 10 us after en | | 0.0023 % | 0.1 % |
-| Input noise, differential | tt, estimate from .noise and kT/C | 88 uVrms | 120 uVrms |
-| Active power | tt, 1 MHz | 166 uW | 270 uW |
-| Power-down current | ff_hot, clk running | 509 nA | 200 nA, not met |
-| Input current in power-down | 0.2 V across the inputs | 0.21 nA | 10 nA |
-| OTA phase margin | both phase networks | at least 92.0 deg | 60 deg |
-| CMFB phase margin | | at least 90.2 deg | 45 deg |
-| Bias start-up | from en to 5 % | at most 0.87 us | 3 us |
-| rdy after en | clkgen bench, schematic | 7.27 us | 9 us |
+| Row | Condition | Figure | Limit | Source |
+|---|---|---|---|---|
+| Gain at code 8 | tt | 3.9960 | 3.97 to 4.03 | extracted |
+| Gain at code 8 | every corner, 3 samples | 3.9943 to 3.9987 | 3.97 to 4.03 | extracted |
+| Gain error after trim | trimmed at 1.2 V and 27 C, held over 1.08 to 1.32 V and 0 to 85 C, 4 samples a corner | -0.062 % in 11 of 12 samples, one check stopped | +-0.15 % | extracted |
+| Input offset | mean plus 3 sigma, 16 samples, tt | 0.054 mV | 1 mV | extracted |
+| Settling error of a 0.8 Vpp step | end of phase 2, 1 pF a side, 0 and 85 C | 0.0019 % | 0.05 % | extracted |
+| Output error 10 us after en | against the settled output | 0.0023 % | 0.1 % | extracted |
+| Power-down current | ff_hot, clk running, en low | 509 nA | 200 nA, not met | extracted core, schematic bias, clock generator and sequencer |
+| Input current in power-down | 0.2 V across the inputs, ff_hot | 0.21 nA | 10 nA (project row) | extracted |
+| Active power | tt, 1 MHz | 166 uW | 270 uW | extracted |
+| Input noise, differential | tt, estimate from .noise and kT/C | 88 uVrms | 120 uVrms | extracted |
+| Virtual-ground ratio | tt, uncompensated over compensated | 105 | at least 20 (stretch) | extracted |
+| OTA phase margin | both phase networks | 92.0 deg | at least 60 deg | extracted |
+| CMFB phase margin | | 90.2 deg | at least 45 deg | extracted |
+| Bias start-up | en to the unit currents within 5 % | 0.87 us | 3 us | schematic |
+| Model against transistors, gain error at code 8 | tt, ss_cold, ff_hot | | +-0.03 pp | model and extracted |
+| SFDR, 10 kHz, 0.8 Vpp differential output | tt | | at least 66 dB (stretch) | model |
+| Sequencer bench and reset test | RTL and gate netlist | 0 failures, 0 unknown outputs | 0 | Icarus |
+| Sequencer routed, worst setup and hold slack | slow and fast Liberty, 5 % derate | 4.43 ns, 0.125 ns | at least 0 | OpenROAD flow |
+| Sequencer routing violations | | 0 | 0 | OpenROAD flow |
 
-![Gain against trim code, tt, schematic before the core was drawn](trim_codes.png)
+Figures from the CI run at commit 328f65e, except the sequencer's rows, which come from its benches.
 
-The power-down current misses its limit because the sequencer's kit cells and the clock generator leak about
-440 nA at ff_hot with en low. A power gate for the sequencer alone (doc/pgate.md) brought the stage to 350 nA,
-and a clock generator redrawn for leakage to 170 nA, but ngspice does not yet simulate either through every
-bench (doc/failures.md), so neither is in the stage.
+![Gain error after trim against temperature at 1.08 and 1.32 V, extracted core](gain_error.png)
+
+![Settling of a 0.8 Vpp step at ss_cold, extracted core](settling.png)
+
+## Trim procedure
+
+The trim is applied at test, at 1.2 V and 27 C, with the part running at 1 MHz:
+
+1. Set the trim pins to code 8 (trim3 high, the rest low) and raise en. Wait for rdy.
+2. Apply a differential input of -0.09 V, and read the differential output on a rising clk edge at least two
+   cycles later. Apply +0.09 V and read again.
+3. Pass both (input, output) readings to `scgain.trim.trim_code`. It computes the gain and predicts the gain
+   at every code from the trim's step model, whose wiring at the trim node t comes from the extraction of the
+   drawn core (0.102 % a step). It returns the code whose predicted gain is nearest 4.
+4. Program that code on the static trim pins.
+
+A part whose best code still leaves more than half a step (0.051 %) is refused with an error, because the trim
+cannot bring it into its bin. A gain outside 2 to 6, or two input levels less than 1 mV apart, is refused as
+a reading that cannot be trimmed from. The code range covers -0.75 % to +0.75 % of C2 around code 8.
+
+## Power-down and wake-up
+
+With en low the bias and the vcm divider draw no current, the clock generator holds phase 2 with the clock
+stopped at its first gate, and x, t, cmfb and the outputs are held at 0 V. The sequencer's flip-flops are reset.
+The input pins see only switch junctions: with 0.2 V across them they draw 0.21 nA.
+
+When en rises, the bias starts at once (0.87 us at most). The sequencer synchronises en on two clk edges and
+releases the clock generator on edge 4. Until then the stage holds x at vcmi, the C2 outer plates at vcm and the
+C3 outer plates on the inputs, so the first phase 1 starts from a known charge however long the power-down
+lasted. rdy rises on edge 8, 7.3 us after en. The output read at the last sample before en + 10 us is within
+0.0023 % of its settled value. A low pulse on en of any length restarts the sequence.
 
 ## Layout
 
-The core is 206.8 x 351.3 um: the capacitor array of both sides with its ring of dummy units on top, the OTA
-under it and the CMFB beside the OTA (doc/core_layout.md). The stage's wiring joins the OTA outputs (otap,
-otan) to outp and outn, and the supply, nbias and CMFB phase pieces that the core labels on each block.
+The core is 206.8 x 351.3 um: the capacitor array of both sides in common-centroid placement with its ring of
+dummy units on top, the OTA under it and the CMFB beside the OTA (doc/core_layout.md). It passes the kit's DRC
+and LVS. The bias block, clock generator and sequencer are not drawn yet.
 
 ![Core layout](core_layout.png)
 
-## Port changes against the plan
+## Known limitations
 
-The blocks carry a few ports more than the plan lists. capnet and core take the park pair and the phases p1i
-(p1 or park) and p2t (p2 and not park) from the clock generator, which makes them; capnet also takes vdd and
-vss for its switch wells and trim buffers and brings out the trim nodes tp and tn as probe nodes. cmfb
-takes nbias, the reference of its switched capacitors, and vdd and vss. The C2 output switches follow p2t, so
-they are open while the stage is parked.
-
-The core brings out the OTA's outputs as otap and otan, apart from the network's outp and outn, and the stage
-joins them, so that the loop bench can break the loop at drawn pins. It also brings out x (xp, xn) and cmfb for
-the loop and noise benches. The sequencer has a reset port of its own (rst_n), which the stage ties to en.
+- The power-down current is 509 nA at ff_hot against 200 nA. The clock generator and the sequencer's kit cells
+  leak about 420 nA with en low. A power gate for the sequencer and a clock generator cut for leakage were built
+  (doc/pgate.md, doc/failures.md) but are not in the stage, because ngspice stops at the gated rail's ramp.
+- One mismatch sample's trim check (tt, sample 2, at 1.08 V and 0 C) stops ngspice at its operating point with en
+  low, so the gain error after trim is judged on 11 of 12 samples.
+- Input noise is an estimate: ngspice has no periodic noise analysis, so the clocked noise is built from .noise
+  of the core held in each phase and kT/C of the capacitor values.
+- The SFDR figure comes from the model, with the OTA's measured nonlinearity; the stage was not simulated over
+  a full spectrum.
+- The bias block, the clock generator and the sequencer are simulated from their schematics and are not drawn.
+- The programmable gain setting (gains of 1 and 2) is not built. The 20-unit capacitor groups are split in
+  groups of 5 so that it can be added by switching C1 and C3 units.
