@@ -82,6 +82,7 @@ let cin = abs(imag(i(vop)))/(2*pi*frequency*0.5)
 meas ac a0_ac_db find open_db at=100
 meas ac ugf when open_db=0
 meas ac cin_1meg find cin at=1meg
+meas ac open_10meg find open_db at=10meg
 let gbw_mhz = ugf/1e6
 let cin_ff = cin_1meg*1e15
 print gbw_mhz cin_ff
@@ -122,5 +123,14 @@ meas ac cm_phase find cmloop_ph at=cm_fc
 let cm_pm_deg = 180+cm_phase
 let cm_fc_mhz = cm_fc/1e6
 print cm_pm_deg cm_fc_mhz
+
+* input-referred noise density in the white region, from the output noise over the open-loop gain
+set open_10meg = "$&open_10meg"
+noise v(ooutp,ooutn) vop dec 10 1meg 100meg
+setplot noise1
+* point 10 of the sweep is 10 MHz; meas does not work on a noise plot
+let noise_mhz = frequency[10]/1e6
+let ota_noise_nv = 1e9*onoise_spectrum[10]/10^($open_10meg/20)
+print noise_mhz ota_noise_nv
 .endc
 .end

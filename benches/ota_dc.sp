@@ -52,6 +52,7 @@ dc vdp -4m 4m 5u
 let vod = v(outp)-v(outn)
 let gain = abs(deriv(vod))/2
 let gain_db = db(gain)
+wrdata ota_transfer.txt vod
 meas dc a0_db find gain_db when vod=0
 meas dc a0_low_db find gain_db when vod=-0.4
 meas dc a0_high_db find gain_db when vod=0.4
