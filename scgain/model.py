@@ -1,6 +1,7 @@
 """Behavioural model of the scgain stage."""
 
 import math
+import re
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -29,6 +30,7 @@ INPUTS = {"inp": 0, "inn": 1}
 OUTPUTS = {"outp": 0, "otap": 0, "outn": 1, "otan": 1}
 FLOATING_PORTS = {"xp", "xn"}
 GROUND = "0"
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 # the OTA DC transfer is fitted where the differential output stays within 0.6 V
 TRANSFER_SPAN = 0.6
@@ -49,6 +51,14 @@ def number(value, what):
     return result
 
 
+def spice_number(text, what="value"):
+    """A SPICE value such as 1.2p or 100meg."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", str(text).strip().lower())
+    if not match:
+        raise ModelError(f"{what} is not a number: {text!r}")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
 def figure(figures, name):
     """One figure of an ngspice run, which must be there and be a number."""
     if name not in figures:
@@ -59,7 +69,8 @@ def figure(figures, name):
 # Finite gain with compensation
 # Haug, Maloberti and Temes, "Switched-capacitor circuits with low op-amp gain sensitivity", section
 # "Low gain-sensitivity amplifiers and data converters": the error stored in the predict phase leaves
-# the product of the two phases' errors.
+# the product of the two phases' errors. With a steady input the charge on C1 and C2 does not move in
+# phase 1, so the prediction sees C4/(C3 + C4), not the phase-1 loop's C4 over every capacitor at x.
 
 def uncompensated_error(a0, beta):
     """Relative gain error of a plain stage, -1/(1 + beta A)."""
@@ -67,10 +78,14 @@ def uncompensated_error(a0, beta):
 
 
 def compensated_error(a0, beta1, beta2, mismatch=0.0):
-    """Relative gain error left by the compensation, -(1/(b2 A))(1/(b1 A) + e)."""
+    """Relative gain error left by the compensation, -(1/(b2 A))(1/(b1 A) - e).
+
+    b1 is C4/(C3 + C4), b2 is C2/(C1 + C2 + Cx) and e is (C3/C4)/(C1/C2) - 1: a large C3 over-predicts
+    the output and makes up part of the finite-gain loss.
+    """
     a0 = number(a0, "A0")
     return -(1.0 / (number(beta2, "beta2") * a0)) * (1.0 / (number(beta1, "beta1") * a0)
-                                                     + number(mismatch, "mismatch"))
+                                                     - number(mismatch, "mismatch"))
 
 
 def db_to_gain(value_db):
@@ -230,7 +245,7 @@ def network_from_netlist(text, cmim_values, cell="core"):
             positional = [w for w in words[1:] if "=" not in w]
             if len(positional) < 3:
                 raise ModelError(f"capacitor without a value: {' '.join(words)}")
-            caps.append((nets[0], nets[1], number(positional[2], f"capacitor {path}")))
+            caps.append((nets[0], nets[1], spice_number(positional[2], f"capacitor {path}")))
         elif model == "cap_cmim":
             key = cmim_key(_length(words, "w"), _length(words, "l"))
             if key not in cmim_values:
@@ -243,8 +258,10 @@ def network_from_netlist(text, cmim_values, cell="core"):
             else:
                 driven |= {drain, source}
 
-    # every port but the signals is a reference or a line held by its driver
-    driven |= ports - set(INPUTS) - set(OUTPUTS) - FLOATING_PORTS
+    # every port but the signals is a reference or a line held by its driver; the OTA's own
+    # devices drive its outputs, which are signals
+    signals = set(INPUTS) | set(OUTPUTS) | FLOATING_PORTS
+    driven = (driven | ports) - signals
     if not caps:
         raise ModelError(f"{cell} has no capacitors")
     return Network(caps, switches, driven)
@@ -552,8 +569,10 @@ class Stage:
         c2 = self.full.coupling(x2, out2)
         c3 = self.full.coupling(x1, inputs1)
         c4 = self.full.coupling(x1, out1)
-        return {"c1": c1, "c2": c2, "c3": c3, "c4": c4,
-                "x_phase1": self.full.total(x1), "x_phase2": self.full.total(x2)}
+        at_x1, at_x2 = self.full.total(x1), self.full.total(x2)
+        return {"c1": c1, "c2": c2, "c3": c3, "c4": c4, "x_phase1": at_x1, "x_phase2": at_x2,
+                "beta1_held": c4 / (at_x1 - at_x2), "beta2": c2 / at_x2,
+                "mismatch": (c3 / c4) / (c1 / c2) - 1}
 
     def noise(self):
         """Input-referred differential noise: kT/C frozen on x, and the OTA in each phase (V rms)."""

@@ -18,15 +18,6 @@ AMPLIFY = "benches/amplify.sp"
 FIXTURE = "benches/fixture.sp"
 TRANSFER = "ota_transfer.txt"
 SCHEMATIC_CORE = ["spice/core.spice", "spice/ota.spice", "spice/cmfb.spice", "spice/capnet.spice"]
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-def spice_number(text):
-    """A SPICE value such as 1.2p or 100meg."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
-    if not match:
-        raise model.ModelError(f"not a SPICE value: {text!r}")
-    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
 
 
 def deck_param(path, name):
@@ -34,7 +25,7 @@ def deck_param(path, name):
     for line in (spice.ROOT / path).read_text().splitlines():
         match = re.match(rf"^\s*\.param\s+.*\b{name}\s*=\s*(\S+)", line, re.I)
         if match:
-            return spice_number(match.group(1))
+            return model.spice_number(match.group(1))
     raise model.ModelError(f"{path} has no parameter {name}")
 
 
@@ -49,8 +40,8 @@ def bench_loads(text, input_capacitance):
         match = re.search(rf"^\s*X{phase}NETP\s.*\bcfb=(\S+)\s+cgnd=(\S+)", text, re.M | re.I)
         if not match:
             raise model.ModelError(f"{OTA_AC} has no phase network X{phase}NETP")
-        feedback, ground = spice_number(match.group(1)), spice_number(match.group(2))
-        loads.append(spice_number(load.group(1)) + feedback
+        feedback, ground = model.spice_number(match.group(1)), model.spice_number(match.group(2))
+        loads.append(model.spice_number(load.group(1)) + feedback
                      - feedback ** 2 / (feedback + ground + input_capacitance))
     return tuple(loads)
 
@@ -150,8 +141,7 @@ def main():
     gain = stage.gain(low, high)
     model_error = 100 * (gain / model.NOMINAL_GAIN - 1)
     caps = stage.capacitors()
-    mismatch = (caps["c3"] / caps["c4"]) / (caps["c1"] / caps["c2"]) - 1
-    residual = model.compensated_error(stage.ota.a0, stage.loops[1]["beta"], stage.loops[2]["beta"], mismatch)
+    residual = model.compensated_error(stage.ota.a0, caps["beta1_held"], caps["beta2"], caps["mismatch"])
     noise = stage.noise()
     settling = stage.settling_error_pct()
 
@@ -162,12 +152,13 @@ def main():
         "gain": gain,
         "a0_db": stage.ota.a0_db,
         "beta1": stage.loops[1]["beta"],
+        "beta1_held": caps["beta1_held"],
         "beta2": stage.loops[2]["beta"],
         "c1_ff": caps["c1"] * 1e15,
         "c2_ff": caps["c2"] * 1e15,
         "c3_ff": caps["c3"] * 1e15,
         "c4_ff": caps["c4"] * 1e15,
-        "ratio_mismatch_pct": 100 * mismatch,
+        "ratio_mismatch_pct": 100 * caps["mismatch"],
         "finite_gain_residual_pct": 100 * residual,
         "phase1_crossover_mhz": stage.loops[1]["crossover"] / 1e6,
         "phase2_crossover_mhz": stage.loops[2]["crossover"] / 1e6,
