@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SEQ := build/seq/seq.spice
 
-.PHONY: all seq layout extraction rules check test signoff tables crossings mismatch codes clean
+.PHONY: all seq layout extraction rules check test signoff tables crossings mismatch codes hd3 clean
 
 # the command benches run python3 from PATH, so the environment goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -105,6 +105,13 @@ codes: $(SEQ) $(EXTRACTED)
 	$(SIGNOFF) sim signoff/scgain.toml amplify --corner tt --samples 0 --at code=0,7,8,15 --out build/codes/signoff \
 	  | tee build/codes/amplify.log
 	$(PYTHON) tools/plot_codes.py build/codes/amplify.log doc/trim_codes.png
+
+# third harmonic of the whole stage at tt against the model's, outside CI
+hd3: $(SEQ) $(EXTRACTED) $(VENV)/installed
+	mkdir -p build/hd3
+	$(SIGNOFF) sim signoff/hd3/hd3.toml sine --corner tt --samples 0 --out build/hd3/sine | tee build/hd3/sine.log
+	$(SIGNOFF) sim signoff/scgain.toml model_sfdr --corner tt --samples 0 --out build/hd3/model | tee build/hd3/model.log
+	$(PYTHON) tools/compare_hd3.py build/hd3/sine.log build/hd3/model.log
 
 clean:
 	rm -rf build/seq build/signoff

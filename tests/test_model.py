@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 from scipy import signal
 
-from scgain import model, modelbench, spice
+from scgain import harmonics, model, modelbench, spice
 
 CASES = Path(__file__).parent / "cases"
 NETWORK = (CASES / "model_network.spice").read_text()
@@ -257,3 +257,38 @@ def test_garbled_transfer_file_fails(tmp_path):
         modelbench.read_transfer(path)
     with pytest.raises(model.ModelError):
         modelbench.read_transfer(tmp_path / "missing.txt")
+
+
+# spectrum
+
+def coherent(cycles=41, samples=4096, third=0.0):
+    phase = 2 * np.pi * cycles * np.arange(samples) / samples
+    return 0.4 * np.sin(phase) + third * 0.4 * np.sin(3 * phase)
+
+
+def test_spectrum_known_harmonic():
+    figures = harmonics.spectrum(coherent(third=1e-3), 41)
+    assert figures["amplitude"] == pytest.approx(0.4)
+    assert figures["hd3_db"] == pytest.approx(-60.0, abs=0.01)
+    assert figures["sfdr_db"] == pytest.approx(60.0, abs=0.01)
+
+
+def test_spectrum_finds_the_largest_spur():
+    record = coherent(third=1e-4) + 0.4 * 1e-3 * np.sin(2 * np.pi * 5 * 41 * np.arange(4096) / 4096)
+    figures = harmonics.spectrum(record, 41)
+    assert figures["sfdr_db"] == pytest.approx(60.0, abs=0.01)
+    assert figures["hd3_db"] == pytest.approx(-80.0, abs=0.01)
+
+
+def test_folded_harmonic_bin():
+    assert harmonics.harmonic_bin(3, 41, 4096) == 123
+    assert harmonics.harmonic_bin(3, 1000, 4096) == 1096
+
+
+def test_garbled_record_fails():
+    record = coherent()
+    record[7] = np.nan
+    with pytest.raises(harmonics.SpectrumError):
+        harmonics.spectrum(record, 41)
+    with pytest.raises(harmonics.SpectrumError):
+        harmonics.spectrum(coherent(), 3000)

@@ -1,0 +1,47 @@
+"""SFDR bench: the model's output for a 10 kHz sine at full scale."""
+
+import sys
+import time
+
+import numpy as np
+
+from scgain import harmonics, model, modelbench, spice
+
+CLOCK = 1e6
+# Coherent record: 41 cycles (prime) in 4096 samples is 10.01 kHz, every harmonic in a bin of its
+# own and no window. 64 cycles of the same tone run ahead of it to let the start-up die away.
+SAMPLES = 4096
+CYCLES = 41
+WARMUP = 64
+OUTPUT_SWING = 0.8
+
+
+def record(stage, samples=SAMPLES, cycles=CYCLES, warmup=WARMUP):
+    """End-of-phase-2 outputs of the stage for an input sine that gives OUTPUT_SWING peak to peak."""
+    amplitude = OUTPUT_SWING / 2 / model.NOMINAL_GAIN
+    steps = np.arange(-warmup, samples)
+    inputs = amplitude * np.sin(2 * np.pi * cycles * steps / samples)
+    outputs = stage.run(list(inputs))
+    return outputs[warmup:]
+
+
+def main():
+    started = time.monotonic()
+    stage = modelbench.build_stage()
+    print(f"model built in {time.monotonic() - started:.0f} s; {SAMPLES} samples of "
+          f"{CYCLES * CLOCK / SAMPLES / 1e3:.3f} kHz", flush=True)
+    figures = harmonics.spectrum(record(stage), CYCLES)
+    print(f"output {2 * figures['amplitude']:.4f} Vpp differential")
+    print("model: OTA DC transfer and settling of this corner, no device noise")
+    print(f"sfdr_db = {figures['sfdr_db']:.2f}")
+    print(f"hd3_db = {figures['hd3_db']:.2f}")
+    print(f"sfdr bench took {time.monotonic() - started:.0f} s", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, model.ModelError, harmonics.SpectrumError) as error:
+        print(f"sfdr bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
