@@ -54,40 +54,42 @@ You can regenerate the device tables with `make tables` (`tools/sizing.py`), whi
 
 ## Testbench
 
-The corner testbench is `benches/blocks/ota_bench.py`. It writes ngspice decks and logs to `build/ota_bench/`, runs at most two at a time and prints one summary line per corner.
+The OTA is checked by three plain ngspice decks, which signoff runs at every corner of `signoff/scgain.toml` with the schematic OTA on the bias block:
 
 ```
-python3 benches/blocks/ota_bench.py            # all corners, writes build/ota_bench/results.md
-python3 benches/blocks/ota_bench.py tt_hot     # one corner, summary only
+signoff sim signoff/scgain.toml ota_dc --corner tt --samples 0 --out build/sim/ota_dc
+signoff sim signoff/scgain.toml ota_ac --corner ss_cold,ff_hot --samples 0 -j 2 --out build/sim/ota_ac
 ```
 
-The environment variables `OTA_NETLIST`, `BIAS_NETLIST` and `OTA_RUN` select another OTA netlist, bias netlist or run folder. The bias netlist is `spice/bias.spice` unless `BIAS_NETLIST` names another.
+The OTA is biased by the bias block with en high, and the input common mode is the block's vcmi tap. In `ota_dc.sp` the bias block has a supply of its own, so that the supply current is the OTA's alone. A behavioural source closes the common-mode loop on cmfb at DC only, and in the transient a unity-gain behavioural cmfb acts as the switched-capacitor CMFB does. These sources are bench fixtures and are not part of the OTA. The phase networks load each output with 1.2 pF and the feedback network of the phase through 2 kOhm and 1 kOhm of switch resistance.
 
-| corner | models | R, C | VDD | temperature |
-|---|---|---|---|---|
-| tt | mos_tt | typ | 1.20 V | 27 C |
-| ss_cold | mos_ss | wcs | 1.08 V | 0 C |
-| ff_hot | mos_ff | bcs | 1.32 V | 85 C |
-| tt_hot | mos_tt | typ | 1.20 V | 85 C |
-| ss_hot | mos_ss | wcs | 1.08 V | 85 C |
-| ff_cold | mos_ff | bcs | 1.32 V | 0 C |
+| Phase network | Feedback capacitor | Capacitor at the feedback node |
+|---|---|---|
+| phase 1 | 0.625 pF | 5.75 pF |
+| phase 2 | 0.625 pF | 2.62 pF |
 
-The OTA is biased by the bias block with en high, on its own supply so that the supply current is the OTA's alone. The input common mode is the block's vcmi tap. A behavioural source closes the common-mode loop on cmfb at DC only. In the step test a unity-gain behavioural cmfb acts as the switched-capacitor CMFB does. These sources are bench fixtures and are not part of the OTA.
+| Deck | Figures |
+|---|---|
+| `benches/ota_dc.sp` | supply current, slew current per side (outputs held at VDD/2, 0.3 V of differential input), cmfb - nbias, fold node, pair headroom and gm at zero input; incremental gain at the output common mode (`a0_db`) and at 0.2 V a side (`a0_low_db`, `a0_high_db`, `a0_swing_db`); the outp ranges with at least 56 dB and 52 dB; the smallest VDS - VDSAT at either swing end (`saturation_margin_mv`) |
+| `benches/ota_ac.sp` | open-loop A0, unity-gain frequency (`gbw_mhz`) and input capacitance per side under differential drive at 1 MHz (`cin_ff`), with 1.2 pF a side; loop gain, feedback factor, crossover and phase margin in both phase networks (`p1_*`, `p2_*`), opened at the OTA gates with a replica OTA loading each feedback node; common-mode loop gain with a unity-gain cmfb; input-referred noise density at 10 MHz (`ota_noise_nv`) |
+| `benches/ota_tran.sp` | wake-up, the time after en rises until ncasx, pcasx, the fold node, ncas and vcm stay within 5 mV (`*_us`); a full-scale step in the phase 2 network (outp to VDD/2 - 0.2 V) with the differential drift from 1 to 3 us after it and the largest excursion of ncas |
 
-The testbench contains these checks:
+XMBNT, XMBNU and XMBPT work in triode by design and are left out of the saturation check. `ota_dc.sp` also writes its DC sweep to `ota_transfer.txt` in the run folder, which the model reads as the OTA's transfer.
 
-- Operating point with every device's ID and VDS - VDSAT, the pair headroom with its gates at vcmi, the supply current and the bias levels. XMBNT, XMBNU and XMBPT work in triode by design and are left out of the saturation check.
-- Open-loop AC with 1.2 pF per output for A0, GBW and the input capacitance per side under differential drive at 1 MHz.
-- A DC sweep of the differential input, giving the incremental gain against outp, the outp ranges with A0 of at least 56 dB and 52 dB, and the saturation margins at VDD/2 +- 0.2 V.
-- Loop gain in both phase networks, opened at the OTA gates with a replica OTA loading each feedback node.
-- The common-mode loop gain with a unity-gain cmfb in the phase 2 network.
-- A full-scale step in the phase 2 network (outp to VDD/2 - 0.2 V), with the differential drift from 1 to 3 us after the step and the largest excursion of ncas.
-- A wake-up transient with en rising at 100 ns, giving the time until ncasx, pcasx, the fold node, ncas and vcm stay within 5 mV of their final values.
-- The slew current with the outputs held at VDD/2 and 0.3 V of differential input.
+The rows of the project on these decks are given below. They hold at tt, ss_cold and ff_hot.
+
+| Row | Figure | Limit |
+|---|---|---|
+| ota_gain | ota_dc.a0_db | at least 56 dB |
+| ota_gain_swing | ota_dc.a0_swing_db | at least 52 dB |
+| ota_phase1_margin, ota_phase2_margin | ota_ac.p1_pm_deg, ota_ac.p2_pm_deg | at least 70 deg |
+| ota_slew_current | ota_dc.slew_current_ua | at least 24 uA |
+
+The corners tt_hot, ss_hot and ff_cold of the results below are not in the sign-off configuration. The decks have not been run at the crossings of `signoff/crossings/crossings.toml`, which includes `signoff/scgain.toml` and so lists them too.
 
 ## Results
 
-These values come from the schematic testbench, biased by the bias block, in one run of all six corners.
+These values come from the schematic testbench that the decks replace, biased by the bias block, in one run of all six corners. The decks reproduce these figures at tt, ss_cold and ff_hot to the digits shown, except the unity-gain frequency (52.8 MHz at tt), the input capacitance (0.256 pF at tt) and the common-mode loop (78.7 deg and 14.1 MHz at tt), whose circuits now share one bias block.
 
 | quantity | tt | ss_cold | ff_hot | tt_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -118,8 +120,6 @@ These values come from the schematic testbench, biased by the bias block, in one
 | fold node (V) | 0.216 | 0.204 | 0.253 | 0.251 | 0.249 | 0.198 |
 | ncas / pcas from the bias block (V) | 0.610 / 0.461 | 0.655 / 0.295 | 0.600 / 0.617 | 0.642 / 0.455 | 0.685 / 0.296 | 0.543 / 0.640 |
 | cmfb - nbias (mV) | 1.6 | 1.3 | -0.7 | 1.3 | 1.9 | 1.4 |
-
-The per-device operating points are in `build/ota_bench/results.md` after a full run.
 
 With the bias block in place of the ideal references, the previous netlist (`spice/ota.spice`) reads 32.7 to 40.0 dB at the swing ends at every corner except ff_cold, with its NMOS cascodes 88 to 189 mV out of saturation. Its fold node sits at 0.34 to 0.45 V, and in the step test ncas moves by 23 to 66 mV (380 mV at ss_hot) and the output drifts by 1.06 mV/us at tt_hot.
 
