@@ -277,7 +277,7 @@ def line_levels(phase, code):
     return levels
 
 
-def switch_on(switch, levels, network):
+def switch_on(switch, levels):
     drain, source, gate, model = switch
     if gate in levels:
         high = levels[gate]
@@ -305,7 +305,7 @@ class Phase:
             return net
 
         for switch in network.switches:
-            if switch_on(switch, levels, network):
+            if switch_on(switch, levels):
                 parent[root(switch[0])] = root(switch[1])
 
         groups = {}
