@@ -165,7 +165,7 @@ class Network:
     caps: list
     switches: list
     driven: set
-    nets: list = field(default_factory=list)
+    nets: list = field(init=False, default_factory=list)
 
     def __post_init__(self):
         names = {GROUND}
