@@ -41,4 +41,6 @@ These figures come from `signoff sim ... model --corner tt,ss_cold,ff_hot` on th
 | Settling error of a 0.8 Vpp step (%) | 0.0041 | 0.0045 | 0.0049 |
 | Input noise (uVrms) | 83.9 | 77.2 | 95.6 |
 
-The model bench took 92 s at tt, almost all of it in the amplify transient. The SFDR bench took 8 s at tt and read 122.7 dB, limited by its third harmonic. Note that the model holds no charge injection, no capacitor voltage coefficient and no device noise, so its SFDR is that of the OTA's gain curve alone.
+The model bench took 92 s at tt, almost all of it in the amplify transient. The SFDR bench took 8 s at tt and read 122.7 dB, limited by its third harmonic. Note that the model holds no charge injection, no nonlinear junction capacitance and no device noise, so its SFDR is that of the OTA's gain curve alone.
+
+One run of `make hd3` (13.7 min) read a third harmonic of -89.8 dBc on the whole stage at tt with the extracted core, and an SFDR of 89.8 dB. The model reads -122.7 dBc, so it misses the transistors' third harmonic by 33 dB against the 6 dB that the target asks, and `make hd3` fails. The source of the transistors' third harmonic has not been looked for. Both SFDR figures are above the 66 dB of the stretch row.
