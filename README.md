@@ -77,7 +77,8 @@ in `signoff/pending`, with the figure and the reason.
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the machine, with ngspice 45, Yosys with
-read_slang, KLayout (for the kit's PCells), the IHP SG13G2 kit under `PDK_ROOT`, make and Python 3 (numpy,
+read_slang, KLayout (for the kit's PCells), Magic, Icarus Verilog 13 (`iverilog`, `vvp`), OpenROAD with
+OpenROAD-flow-scripts under `FLOW_HOME` (/opt/orfs/flow), the IHP SG13G2 kit under `PDK_ROOT`, make and Python 3 (numpy,
 scipy, pytest, matplotlib, gdstk and klayout from `requirements.txt`). `signoff run` prints one verdict as its last line, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -93,6 +94,8 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 | `make crossings` | startup, loop, amplify and settle at ten crossing corners, powerdown at the hot ones, and amplify and settle at ss_cold with the input common mode at vcm + 0.1 V and vcm - 0.1 V, outside CI |
 | `make mismatch` | the trim bench over 8 samples at each corner and the offset bench over 48 samples at tt, with their statistics, outside CI |
 | `make codes` | the gain at the trim codes 0, 7, 8 and 15 at tt, outside CI |
+| `make flow` | the sequencer through the stock OpenROAD flow, with its slack at the slow and fast corners (the flow bench of CI) |
+| `make hd3` | a 10 kHz sine through the whole stage at tt, its third harmonic against the model's, outside CI |
 
 You can run one bench at one corner while you work, for example
 `signoff sim signoff/scgain.toml settle --corner ss_cold`.
@@ -104,8 +107,9 @@ You can run one bench at one corner while you work, for example
 | spice/ | one block a file: ota, cmfb, capnet, core, bias, clkgen and the top level scgain |
 | layout/ | the core layout script (core.py with amp.py, capnet.py and drawing.py), the PCell export and the layout picture |
 | rtl/seq.sv | wake-up sequencer, synthesised to kit cells into build/seq/seq.spice |
-| benches/ | ngspice decks of the sign-off, the stage fixture and the block benches |
-| scgain/ | trim procedure, command benches, extraction merge, own layout rules, mismatch statistics |
+| benches/ | ngspice decks of the sign-off, the stage fixture, the block benches and the sequencer's Icarus testbench |
+| flow/seq/ | the sequencer's OpenROAD flow: config.mk, SDC and the script that runs it |
+| scgain/ | trim procedure, model, command benches, extraction merge, own layout rules, mismatch statistics |
 | tests/ | pytest tests, their cases and the planted faults |
 | tools/ | sizing sweeps, synthesis and netlist scripts |
 | doc/ | datasheet, block and layout guides, design review, verification record and design failures |
