@@ -24,6 +24,12 @@ DRC, LVS, the extraction and the loop bench on the extracted core fed from ideal
 | loop | ota_stability, cmfb_stability | Middlebrook voltage and current injection between the OTA outputs (core pins otap, otan) and the network's outputs, differential and common mode, in both phase networks with the switches held |
 | startup | bias_startup | the bias block alone with its gate loads, from en rising to the unit currents within 5 % |
 | clkgen | clock_nonoverlap, clock_early_lead, ready_time (project rows) | the clock generator and the synthesised sequencer alone on their own supplies, clk at 1 MHz through 100 Ohm and 300 fF, en restarted by a 300 ns low pulse, then en held low for the blocks' power-down current |
+| ota_dc | ota_gain, ota_gain_swing, ota_slew_current (project rows) | the OTA on the bias block with a DC-only behavioural common-mode loop: operating point and saturation margins, open-loop gain at the output common mode and at 0.2 V a side, the DC transfer that the model takes, and the current a side into held outputs with 0.3 V of differential input |
+| ota_ac | ota_phase1_margin, ota_phase2_margin (project rows) | open-loop gain, GBW and input capacitance at 1 MHz with 1.2 pF a side, the loop gain in the phase-1 and phase-2 networks with a replica input, the common-mode loop, and the input noise density at 10 MHz |
+| ota_tran | | the OTA's cascode levels after en rises, and a full-scale step in the phase-2 network |
+| model | model_agreement | `python3 -m scgain.modelbench`: the OTA decks and the cap_cmim values at the corner, the capacitors of the extracted netlist, then the amplify deck at code 8 on the whole stage; prints the model's gain error minus the transistors' (doc/model.md) |
+| model_sfdr | sfdr (stretch) | `python3 -m scgain.sfdrbench`: the model's output for 41 cycles of a 10.01 kHz sine in 4096 samples at 1 MHz, 0.8 Vpp differential, coherent and without a window |
+| flow | logic_setup_slack, logic_hold_slack, logic_route_violations | `python3 -m scgain.flowbench`: the sequencer through the stock OpenROAD flow (flow/seq/), then its worst setup and hold slack with each of the slow and fast Liberty loaded alone, 5 % derate, and the router's violation count (doc/seq_flow.md); no corner applies |
 | logic | logic_bench, logic_unknown | `python3 -m scgain.logicbench`: the Icarus testbench benches/logic/seq_tb.sv with its reference model and reset test, on the RTL and on the gate netlist that Yosys synthesises (doc/seq.md); no corner applies |
 | core loop | ota_stability of `signoff/core.toml` | the loop bench on the extracted core alone, with unit currents into NU and PU diodes and the divider taps as ideal references |
 
