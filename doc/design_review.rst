@@ -206,3 +206,12 @@ numbered L1 to L7, and those found while drawing and building, numbered D1 onwar
        loads its reset value again, so a missed edge delays rdy by one cycle (at most 8.0 us against 9 us). The
        flow bounds en and rst_n by a 5 ns maximum delay and takes them out of hold analysis.
      - logic bench (en rising on each clock edge and phase, rdy within 9 us); ready_time row
+   * - D9
+     - Found while building the model: the plan's residual (1/(b2 A))(1/(b1 A) + e) took b1 as C4 over every
+       capacitor at x (0.098). With a steady input the charge on C1 and C2 does not move in phase 1, so the
+       prediction sees C4/(C3 + C4), about 0.2, and e enters with the opposite sign. The plan's 0.017 % at
+       56 dB is about twice the real residual (0.0045 % at tt).
+     - minor
+     - None needed in the circuit: the budget was pessimistic. The model uses the corrected form, and its
+       phase-1 settling keeps the loop factor over every capacitor at x (0.094 at tt).
+     - model_agreement at every corner; tests/test_model.py on ideal networks
