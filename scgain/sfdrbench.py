@@ -30,7 +30,12 @@ def main():
     stage = modelbench.build_stage()
     print(f"model built in {time.monotonic() - started:.0f} s; {SAMPLES} samples of "
           f"{CYCLES * CLOCK / SAMPLES / 1e3:.3f} kHz", flush=True)
-    figures = harmonics.spectrum(record(stage), CYCLES)
+    output = record(stage)
+    figures = harmonics.spectrum(output, CYCLES)
+
+    # keep the record for the datasheet's spectrum
+    np.savetxt(f"{spice.environment('SIGNOFF_DIR')}/sfdr_record.txt", output,
+               header=f"end-of-phase-2 differential output (V), {SAMPLES} samples at 1 MHz, {CYCLES} cycles")
     print(f"output {2 * figures['amplitude']:.4f} Vpp differential")
     print("model: OTA DC transfer and settling of this corner, no device noise")
     print(f"sfdr_db = {figures['sfdr_db']:.2f}")

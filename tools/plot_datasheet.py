@@ -130,6 +130,30 @@ def trim_errors(root, out):
     print(f"plot_datasheet: wrote {out / 'gain_error.png'} from {len(runs)} trim runs")
 
 
+def spectrum(root, out):
+    paths = [p for p in found(root, "sfdr_record.txt", "model records") if corner_of(p).startswith("tt")]
+    if not paths:
+        sys.exit("plot_datasheet: no model record at tt")
+    record = np.loadtxt(paths[0])
+    if record.ndim != 1 or len(record) < 256:
+        sys.exit(f"plot_datasheet: {paths[0]} is not a record of samples")
+    power = np.abs(np.fft.rfft(record - record.mean())) ** 2
+    level = 10 * np.log10(np.maximum(power / power.max(), 1e-20))
+    frequency = np.arange(len(power)) * 1e6 / len(record) / 1e3
+    figure, axis = plt.subplots(figsize=(6, 3.4))
+    axis.plot(frequency, level, lw=0.8)
+    axis.axhline(-66, color="red", ls="--", lw=0.8, label="SFDR limit 66 dB")
+    axis.set_xlabel("frequency (kHz)")
+    axis.set_ylabel("dBc")
+    axis.set_ylim(-200, 5)
+    axis.set_xlim(0, 500)
+    axis.set_title("Model output, 10 kHz at 0.8 Vpp differential, tt, coherent, no window", fontsize=9)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "spectrum.png", dpi=90)
+    print(f"plot_datasheet: wrote {out / 'spectrum.png'} from {paths[0]}")
+
+
 def main():
     if len(sys.argv) not in (2, 3):
         sys.exit(__doc__ or "usage: plot_datasheet.py <run folder> [output folder]")
@@ -140,6 +164,7 @@ def main():
     timing(root, out)
     settling(root, out)
     trim_errors(root, out)
+    spectrum(root, out)
 
 
 if __name__ == "__main__":
