@@ -17,6 +17,7 @@ import numpy as np  # noqa: E402
 
 TRIM_LINE = re.compile(r"gain error ([-+]?\d+\.\d+) % at ([\d.]+) V and (\d+) C")
 CODE_LINE = re.compile(r"trimmed to code (\d+)")
+STEP_LINE = re.compile(r"^step\s+=\s+([-+0-9.eE]+)\s*$", re.M)
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
@@ -86,15 +87,20 @@ def settling(root, out):
         if len(rises) < 9:
             sys.exit(f"plot_datasheet: {path} has {len(rises)} clock edges, 9 needed")
         start, sample = rises[7], rises[8]
-        final = np.interp(sample, time, vd)
+
+        # reference: the same sample of the run with the last two cycles four times longer
+        steps = STEP_LINE.findall((path.parent / "run.log").read_text(errors="replace"))
+        if len(steps) != 2:
+            sys.exit(f"plot_datasheet: {path.parent / 'run.log'} has {len(steps)} step readings, 2 needed")
+        final = float(steps[1])
         keep = (time >= start) & (time <= sample)
         error = np.abs(vd[keep] - final) / 0.8 * 100
         axis.semilogy((time[keep] - start) * 1e9, np.maximum(error, 1e-5), lw=1, label=path.parent.name)
     axis.axhline(0.05, color="red", ls="--", lw=0.8, label="limit 0.05 %")
     axis.axvline(500, color="grey", ls=":", lw=0.8)
     axis.set_xlabel("time after the clk edge that starts phase 1 (ns)")
-    axis.set_ylabel("|vout - vout at the sampling edge| (% of 0.8 V)")
-    axis.set_title("Settling of a 0.8 Vpp step, ss_cold, extracted core", fontsize=9)
+    axis.set_ylabel("error (% of 0.8 V)")
+    axis.set_title("Settling of a 0.8 Vpp step against the settled sample, ss_cold, extracted core", fontsize=9)
     axis.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(out / "settling.png", dpi=90)
