@@ -126,14 +126,14 @@ SIGNOFF FAIL on the stopped trim check of tt sample 2.
 ### CI runs of the attempts against the stops
 
 Three more `.ci/run` runs on clean clones tried the changes against the stops (doc/failures.md). At commit
-1da1e48 (trtol 0.5, bias stack nodes pinned) CI took 39 minutes of wall time with a helper's two simulations
+1da1e48 (trtol 0.5, bias stack nodes pinned) CI took 39 minutes of wall time with two other simulations
 beside it, the core signed off, and the stage ended with SIGNOFF FAIL because the trim check of ss_cold sample 2
 at 1.08 V and 0 C stopped at 2.2995 us; every other row was met or pending, with the same figures as above
 within their last digit (gain error -0.061 % over the 11 other samples, offset 0.079 mV, power-down 514 nA).
 At commit c7ec224 (trtol 2, pins kept) the stage stopped two offset samples and a trim check, and the run was
 ended before the stage finished. The stage then went back to the design of commit 32ae420. `.ci/run` at commit
-328f65e on a clean clone, with a copy of the shared folder beside it, took 25 min 44 s of wall time while a
-helper's two simulations shared the cores, and exited 0: the core SIGNOFF PASS, and the stage SIGNOFF OPEN, the
+328f65e on a clean clone, with a copy of the shared folder beside it, took 25 min 44 s of wall time while two
+other simulations shared the cores, and exited 0: the core SIGNOFF PASS, and the stage SIGNOFF OPEN, the
 one failed item being gain_error, whose trim check of tt sample 2 at 1.08 V and 0 C stopped at its operating
 point as before and which is on the pending list.
 
