@@ -109,7 +109,7 @@ def settling(root, out):
 
 def trim_errors(root, out):
     runs = []
-    for path in found(root, "run.log", "bench logs"):
+    for path in found(root, "command.log", "command bench logs"):
         text = path.read_text(errors="replace")
         code = CODE_LINE.search(text)
         points = TRIM_LINE.findall(text)
@@ -122,7 +122,7 @@ def trim_errors(root, out):
         for axis, vdd in zip(axes, (1.08, 1.32)):
             temps = [t for v, t, _ in points if v == vdd]
             errors = [e for v, t, e in points if v == vdd]
-            axis.plot(temps, errors, marker="o", lw=1, label=f"{corner_of(path)} {path.parent.name} code {code}")
+            axis.plot(temps, errors, marker="o", lw=1, label=f"{path.parent.name}, code {code}")
     for axis, vdd in zip(axes, (1.08, 1.32)):
         axis.axhline(0.15, color="red", ls="--", lw=0.8)
         axis.axhline(-0.15, color="red", ls="--", lw=0.8)
