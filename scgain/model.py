@@ -526,21 +526,26 @@ class Stage:
         left = settle(final_diff - start_diff, window, loop["slew_rate"], loop["crossover"], loop["margin"])
         return self.driven[phase].solve(charges, inputs, final_diff - left)
 
-    def run(self, inputs, hold=1):
+    def run(self, inputs, hold=1, predicted=None):
         """Differential output at the end of each phase 2 for one differential input a cycle.
 
-        The stage starts parked with every plate at its reference, then holds phase 2 for hold cycles.
+        predicted gives the input at the end of each phase 1 when it differs from the phase-2 one, as
+        for a moving input. The stage starts parked with every plate at its reference, then holds
+        phase 2 for hold cycles.
         """
+        if predicted is None:
+            predicted = inputs
+        if len(predicted) != len(inputs):
+            raise ModelError(f"{len(predicted)} phase-1 inputs for {len(inputs)} cycles")
         voltages = np.zeros(len(self.full.nets))
         index = self.full.index
         outputs = []
         first = np.array([inputs[0] / 2, -inputs[0] / 2])
         for _ in range(hold):
             voltages = self.cycle_phase(2, voltages, first)
-        for value in inputs:
-            pins = np.array([value / 2, -value / 2])
-            voltages = self.cycle_phase(1, voltages, pins)
-            voltages = self.cycle_phase(2, voltages, pins)
+        for early, value in zip(predicted, inputs):
+            voltages = self.cycle_phase(1, voltages, np.array([early / 2, -early / 2]))
+            voltages = self.cycle_phase(2, voltages, np.array([value / 2, -value / 2]))
             outputs.append(voltages[index["outp"]] - voltages[index["outn"]])
         return np.array(outputs)
 

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 from scipy import signal
 
-from scgain import harmonics, model, modelbench, spice
+from scgain import harmonics, model, modelbench, sfdrbench, spice
 
 CASES = Path(__file__).parent / "cases"
 NETWORK = (CASES / "model_network.spice").read_text()
@@ -257,6 +257,57 @@ def test_garbled_transfer_file_fails(tmp_path):
         modelbench.read_transfer(path)
     with pytest.raises(model.ModelError):
         modelbench.read_transfer(tmp_path / "missing.txt")
+
+
+# moving input
+
+def test_moving_input_leaves_the_change_uncompensated():
+    # phase 2 corrects what the input did after the prediction with the plain error 1/(b2 A)
+    ideal = stage()
+    beta2 = C2 / (C1 + C2 + CX)
+    held = ideal.run([0.05] * 6)[-1]
+    for change in (0.01, -0.01):
+        moved = ideal.run([0.05] * 6, predicted=[0.05 - change] * 6)[-1]
+        print(f"input {change:+.3f} V after the prediction: output {1e6 * (moved - held):+.1f} uV")
+        assert moved - held == pytest.approx(-4 * change / (beta2 * 1000), rel=0.05)
+
+
+def test_moving_input_mismatched_length_fails():
+    with pytest.raises(model.ModelError, match="phase-1 inputs"):
+        stage().run([0.05] * 4, predicted=[0.05] * 3)
+
+
+def cubic_ota(a0=1e4, compression=1.25):
+    """OTA whose input for a differential output v is -(v/A)(1 + compression v^2)."""
+    outputs = np.linspace(-0.7, 0.7, 1401)
+    inputs = -(outputs / a0) * (1 + compression * outputs ** 2)
+    return ota(a0_db=20 * math.log10(a0), transfer=(inputs, outputs))
+
+
+def test_moving_sine_third_harmonic_known_answer():
+    # Error of the change after the prediction, (k/A) g'(v) dv with k = 1/b2: the cubic part of g' times
+    # the cosine of dv leaves (3/4)(k/A) a V^2 (w T) at the third harmonic, T the lead. A0 is 80 dB so
+    # that the held residual, which goes as 1/A^2, stays far below.
+    network = model.network_from_netlist(NETWORK, {})
+    cubic = model.Stage(network, cubic_ota(), code=8, settling=False)
+    beta2 = C2 / (C1 + C2 + CX)
+    lead = sfdrbench.PREDICTION_LEAD
+    omega = 2 * np.pi * 1e6 * 41 / 4096
+    expected = 20 * math.log10(0.75 / (beta2 * 1e4) * 1.25 * 0.4 ** 2 * omega * lead)
+    moving = harmonics.spectrum(sfdrbench.record(cubic, warmup=8), 41)
+    held = harmonics.spectrum(sfdrbench.record(cubic, warmup=8, lead=0.0), 41)
+    print(f"HD3 moving {moving['hd3_db']:.2f} dBc, held {held['hd3_db']:.2f} dBc, closed form {expected:.2f} dBc")
+    assert moving["amplitude"] == pytest.approx(0.4, rel=0.01)
+    assert moving["hd3_db"] == pytest.approx(expected, abs=0.5)
+    assert held["hd3_db"] < expected - 20
+
+
+def test_moving_sine_third_harmonic_grows_with_the_lead():
+    network = model.network_from_netlist(NETWORK, {})
+    cubic = model.Stage(network, cubic_ota(), code=8, settling=False)
+    short = harmonics.spectrum(sfdrbench.record(cubic, warmup=8, lead=0.25e-6), 41)["hd3_db"]
+    long = harmonics.spectrum(sfdrbench.record(cubic, warmup=8, lead=0.5e-6), 41)["hd3_db"]
+    assert long - short == pytest.approx(20 * math.log10(2), abs=0.3)
 
 
 # spectrum
