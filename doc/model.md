@@ -21,11 +21,13 @@ The noise estimate adds kT/C of the x island frozen when C3 and C4 leave, weight
 | Bench | Command | Figures |
 |---|---|---|
 | model | `python3 -m scgain.modelbench` | `gain_error_diff_pp` (model minus transistors at code 8), the gain errors of both, and the model's own figures |
-| model_sfdr | `python3 -m scgain.sfdrbench` | `sfdr_db` and `hd3_db` of the model for 41 cycles of a 10.01 kHz sine in 4096 samples at 1 MHz, 0.8 Vpp differential output, coherent and without a window |
+| model_sfdr | `python3 -m scgain.sfdrbench` | `sfdr_db` and `hd3_db` of the model for 41 cycles of a 10.01 kHz sine in 4096 samples at 1 MHz, 0.8 Vpp differential output, coherent and without a window; `sfdr_held_db` and `hd3_held_db` for the same sine held over each cycle |
 
 Both benches run the OTA decks through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` at their own corner. The OTA is not a listed cell, so its schematic comes from the decks' own `.include spice/ota.spice`, as it does when signoff runs the decks, and the bias block comes from the netlist. The model bench also runs `benches/amplify.sp` at code 8 on the whole stage, extracted core, and reads the transistor gain from its two levels as the trim bench does. Every simulation runs once.
 
 `make hd3` runs one period of a 10 kHz sine at full scale through the whole stage at tt (`benches/sine.sp`, about 110 us), takes its spectrum from the 100 end-of-phase-2 samples and compares its third harmonic with the model's. It is outside CI.
+
+A sine keeps moving after the prediction. C3 and C4 leave x when p1e falls, half a clock before the ADC sample, so the SFDR bench gives phase 1 the input of that instant (`PREDICTION_LEAD`, 0.5 us) and phase 2 the input at the sample. The change of the input after the prediction (about 3 % of the swing at 10 kHz) is corrected with the plain error 1/(b2 A), so the OTA's curvature reaches the output through that change as well as through the prediction error of a held input.
 
 ## Results
 
@@ -41,6 +43,47 @@ These figures come from `signoff sim ... model --corner tt,ss_cold,ff_hot` on th
 | Settling error of a 0.8 Vpp step (%) | 0.0041 | 0.0045 | 0.0049 |
 | Input noise (uVrms) | 83.9 | 77.2 | 95.6 |
 
-The model bench took 92 s at tt, almost all of it in the amplify transient. The SFDR bench took 8 s at tt and read 122.7 dB, limited by its third harmonic. Note that the model holds no charge injection, no nonlinear junction capacitance and no device noise, so its SFDR is that of the OTA's gain curve alone.
+The model bench took 86 s at tt, almost all of it in the amplify transient. The SFDR bench took 5 s at tt and read 111.5 dB for the moving sine and 122.7 dB for the held one, limited by the third harmonic in both. Note that the model holds no charge injection, no nonlinear junction capacitance and no device noise, so its SFDR is that of the OTA's gain curve alone.
 
-One run of `make hd3` (13.7 min) read a third harmonic of -89.8 dBc on the whole stage at tt with the extracted core, and an SFDR of 89.8 dB. The model reads -122.7 dBc, so it misses the transistors' third harmonic by 33 dB against the 6 dB that the target asks, and `make hd3` fails. The source of the transistors' third harmonic has not been looked for. Both SFDR figures are above the 66 dB of the stretch row.
+## Third harmonic of the whole stage
+
+`make hd3` fails. One run of it (13.7 min) read a third harmonic of -89.8 dBc on the transistors at tt with the extracted core. The model now reads -111.5 dBc, so it misses by 21.7 dB against the 6 dB that the check allows. `make hd3` itself was not run again with the present model, and the figures below come from the runs named in the table. The harmonic belongs to the circuit, not to the simulator, and it comes from the charge that reaches x when p1e opens the x-side switches of C3 and C4. The model has no term for it yet.
+
+The diagnostic records come from `signoff/hd3/diag.toml`, with decks that `tools/hd3_decks.py` writes from `benches/sine.sp` into `build/hd3/diag`. You run one of them as follows:
+
+    python3 tools/hd3_decks.py build/hd3/diag
+    signoff sim signoff/hd3/diag.toml sine_held --corner tt --samples 0 --out build/hd3/sine_held
+
+Every figure below is at tt, with the extracted core and the bias block, the clock generator and the sequencer as schematics.
+
+| Run | Record | Figure |
+|---|---|---|
+| `make hd3` | 100 samples of one 10 kHz period, 0.8 Vpp | HD3 -89.8 dBc |
+| `sine_half` (13.4 min) | the same at 0.4 Vpp | HD3 -97.6 dBc |
+| `sine_held` (13.2 min) | the same sine values at 0.8 Vpp, each held through its cycle from 7 ns into phase 1 | HD3 -89.83 dBc, HD2 -113.3 dBc |
+| `levels_tight` (7.6 min) | 9 of those levels, two cycles each, reltol 5e-5, vntol 1e-6, trtol 1 | HD3 -89.76 dBc from a degree-5 fit |
+| `levels_x` (4.2 min) | 21 levels, one cycle each, with x and the phase lines | HD3 -90.05 dBc; cubic terms below |
+| `model_sfdr` | the model, moving and held sine | HD3 -111.5 and -122.7 dBc |
+| `model` | the model against the amplify bench | `gain_error_diff_pp` -0.0025 |
+
+The held record gives the same harmonic as the moving sine, so the harmonic is static and the motion of the input within the cycle is not its source. The held record also gives the stage's transfer at 100 levels. Its incremental gain is 3.99658 at zero and 3.99540 at the ends of the swing, a compression of 0.03 %. A degree-5 polynomial fitted to that transfer predicts -98.1 dBc at half amplitude, within 0.5 dB of the `sine_half` record, so one static curve explains both amplitudes. Its quintic term is why the harmonic fell by 7.8 dB and not by the 12 dB of a pure cubic.
+
+With tolerances ten times tighter and 2.4 times as many time points, the output at each of the 9 levels moved by less than 3 uV and the harmonic by less than 0.5 dB, so the simulator's tolerances do not set it. The spectrum method of `tools/sine_spectrum.py` is checked in `tests/test_sine_spectrum.py` with a synthetic record of known harmonics (the sample on the rising clk edge, an offset, a second harmonic, the leakage of a drift and garbled or short records).
+
+The `levels_x` record splits the output's cubic term by where it enters. Its coefficients are on the differential input in volts, and the output carries k = 1/b2 = 5.5 times any step of x.
+
+| Term | Linear | Cubic |
+|---|---|---|
+| Output at the end of phase 2 | 3.99659 | -0.0975 |
+| x at the end of phase 2 less x stored at the end of phase 1 | -4.2e-5 | -5.0e-4 |
+| Step of x when p1e opens the x-side switches, from 3 ns before to 2 ns after its 50 % crossing | -1.5e-4 | +0.0184 |
+
+The stored OTA error carries the OTA's curvature as the model expects, and after the compensation it gives only about 3 % of the output's cubic term. The step of x at the opening of the switches, times -k, gives -0.102, which is the output's cubic term within 5 %. That step is the charge that x keeps as the two NMOS switches turn off, and it depends on the signal although the differential x stays within 0.5 mV. The term that the model needs is therefore that step, or the charge behind it, as a function of the phase-1 output, taken from a block run of the core with ideal phase lines at the corner. Such a bench does not exist yet.
+
+These attempts did not explain the harmonic:
+
+- The input moving through the cycle. The model gives it -111.5 dBc, and the held transistor record reads the same -89.8 dBc as the moving one.
+- A numerical floor of the simulator. The harmonic falls with the amplitude, and tighter tolerances leave it within 0.5 dB.
+- Incomplete settling. The output changes by less than 1 uV over the last 200 ns of phase 2.
+- The OTA's curvature through the stored error. It accounts for about 3 % of the cubic term, as the model computes it.
+- A drift or leakage of the record into bin 3. The other bins of both records stay below -106 dBc.
