@@ -7,7 +7,8 @@
 .param code=8
 
 * 10 kHz at 0.2 Vpp differential, 0.8 Vpp at the output, starting once the stage runs
-* The record is one period, 100 samples from edge 11 on, so every harmonic falls in its own bin.
+* The sine starts at edge 11 and the record is one period, the samples of edges 12 to 111, so every
+* harmonic falls in its own bin.
 .param vamp=0.05 fsine=10k tstart={tedge(11)}
 Ven ensrc 0 PWL(0 0 100n 0 102n {vdd})
 Vinp inpsrc 0 SIN({vicm} {vamp} {fsine} {tstart})
