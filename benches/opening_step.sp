@@ -6,10 +6,13 @@
 .param tclk=1u tfirst=1u
 .func tcycle(n) {tfirst+n*tclk}
 
-* nine phase-1 output levels across the 0.8 Vpp swing and a little beyond, one cycle each after the
-* warm-up cycles at the first level
-.param warm=5 vmax=0.11 vicm={vdd/2}
-.func level(k) {vmax*(k/4-1)}
+* Nine input levels give phase-1 outputs across the 0.8 Vpp swing and a little beyond, one cycle each
+* after the warm-up at the first. The CM of x still creeps by about 0.5 mV a cycle after the warm-up and
+* moves the step by about 0.5 uV per mV, so the levels alternate in sign to keep that drift out of the
+* odd terms of the fit.
+.param warm=20 vmax=0.11 vicm={vdd/2}
+.param level0=0 level1={-vmax/4} level2={vmax/4} level3={vmax/2} level4={-vmax/2}
+.param level5={-3*vmax/4} level6={3*vmax/4} level7={vmax} level8={-vmax}
 
 Vsup vdd 0 {vdd}
 Vgnd vss 0 0
@@ -53,24 +56,24 @@ Rinp inpsrc inp 1k
 Rinn innsrc inn 1k
 Cinp inp 0 200f
 Cinn inn 0 200f
-Vinp inpsrc 0 PWL(0 {vicm+level(0)/2}
-+ {tcycle(warm+1)+4n} {vicm+level(0)/2} {tcycle(warm+1)+6n} {vicm+level(1)/2}
-+ {tcycle(warm+2)+4n} {vicm+level(1)/2} {tcycle(warm+2)+6n} {vicm+level(2)/2}
-+ {tcycle(warm+3)+4n} {vicm+level(2)/2} {tcycle(warm+3)+6n} {vicm+level(3)/2}
-+ {tcycle(warm+4)+4n} {vicm+level(3)/2} {tcycle(warm+4)+6n} {vicm+level(4)/2}
-+ {tcycle(warm+5)+4n} {vicm+level(4)/2} {tcycle(warm+5)+6n} {vicm+level(5)/2}
-+ {tcycle(warm+6)+4n} {vicm+level(5)/2} {tcycle(warm+6)+6n} {vicm+level(6)/2}
-+ {tcycle(warm+7)+4n} {vicm+level(6)/2} {tcycle(warm+7)+6n} {vicm+level(7)/2}
-+ {tcycle(warm+8)+4n} {vicm+level(7)/2} {tcycle(warm+8)+6n} {vicm+level(8)/2})
-Vinn innsrc 0 PWL(0 {vicm-level(0)/2}
-+ {tcycle(warm+1)+4n} {vicm-level(0)/2} {tcycle(warm+1)+6n} {vicm-level(1)/2}
-+ {tcycle(warm+2)+4n} {vicm-level(1)/2} {tcycle(warm+2)+6n} {vicm-level(2)/2}
-+ {tcycle(warm+3)+4n} {vicm-level(2)/2} {tcycle(warm+3)+6n} {vicm-level(3)/2}
-+ {tcycle(warm+4)+4n} {vicm-level(3)/2} {tcycle(warm+4)+6n} {vicm-level(4)/2}
-+ {tcycle(warm+5)+4n} {vicm-level(4)/2} {tcycle(warm+5)+6n} {vicm-level(5)/2}
-+ {tcycle(warm+6)+4n} {vicm-level(5)/2} {tcycle(warm+6)+6n} {vicm-level(6)/2}
-+ {tcycle(warm+7)+4n} {vicm-level(6)/2} {tcycle(warm+7)+6n} {vicm-level(7)/2}
-+ {tcycle(warm+8)+4n} {vicm-level(7)/2} {tcycle(warm+8)+6n} {vicm-level(8)/2})
+Vinp inpsrc 0 PWL(0 {vicm+level0/2}
++ {tcycle(warm+1)+4n} {vicm+level0/2} {tcycle(warm+1)+6n} {vicm+level1/2}
++ {tcycle(warm+2)+4n} {vicm+level1/2} {tcycle(warm+2)+6n} {vicm+level2/2}
++ {tcycle(warm+3)+4n} {vicm+level2/2} {tcycle(warm+3)+6n} {vicm+level3/2}
++ {tcycle(warm+4)+4n} {vicm+level3/2} {tcycle(warm+4)+6n} {vicm+level4/2}
++ {tcycle(warm+5)+4n} {vicm+level4/2} {tcycle(warm+5)+6n} {vicm+level5/2}
++ {tcycle(warm+6)+4n} {vicm+level5/2} {tcycle(warm+6)+6n} {vicm+level6/2}
++ {tcycle(warm+7)+4n} {vicm+level6/2} {tcycle(warm+7)+6n} {vicm+level7/2}
++ {tcycle(warm+8)+4n} {vicm+level7/2} {tcycle(warm+8)+6n} {vicm+level8/2})
+Vinn innsrc 0 PWL(0 {vicm-level0/2}
++ {tcycle(warm+1)+4n} {vicm-level0/2} {tcycle(warm+1)+6n} {vicm-level1/2}
++ {tcycle(warm+2)+4n} {vicm-level1/2} {tcycle(warm+2)+6n} {vicm-level2/2}
++ {tcycle(warm+3)+4n} {vicm-level2/2} {tcycle(warm+3)+6n} {vicm-level3/2}
++ {tcycle(warm+4)+4n} {vicm-level3/2} {tcycle(warm+4)+6n} {vicm-level4/2}
++ {tcycle(warm+5)+4n} {vicm-level4/2} {tcycle(warm+5)+6n} {vicm-level5/2}
++ {tcycle(warm+6)+4n} {vicm-level5/2} {tcycle(warm+6)+6n} {vicm-level6/2}
++ {tcycle(warm+7)+4n} {vicm-level6/2} {tcycle(warm+7)+6n} {vicm-level7/2}
++ {tcycle(warm+8)+4n} {vicm-level7/2} {tcycle(warm+8)+6n} {vicm-level8/2})
 
 * bias line decoupling as beside the core in the stage
 XDNB nbias vss cap_cmim w=25u l=25u

@@ -36,6 +36,11 @@ SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "me
 TRANSFER_SPAN = 0.6
 TRANSFER_DEGREE = 9
 
+# step of x at the p1e opening, fitted against the phase-1 output; the model may use it this far
+# beyond the outermost measured level, as a fraction of the span
+OPENING_DEGREE = 5
+OPENING_MARGIN = 0.05
+
 
 class ModelError(ValueError):
     """A model parameter that is missing or not a number, or a network that cannot be solved."""
@@ -450,6 +455,30 @@ class Ota:
         return float(self.fit(input_diff + self.zero))
 
 
+class OpeningStep:
+    """Step of the differential x when p1e opens the x-side switches of C3 and C4, as a polynomial of the
+    differential output at the end of phase 1. x keeps this step through phase 2."""
+
+    def __init__(self, levels, steps, degree=OPENING_DEGREE):
+        levels, steps = (np.asarray(v, dtype=float) for v in (levels, steps))
+        if levels.ndim != 1 or levels.shape != steps.shape:
+            raise ModelError("the opening steps and their levels do not pair up")
+        if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(steps))):
+            raise ModelError("an opening step or its level is not finite")
+        if np.unique(np.round(levels, 6)).size < degree + 2:
+            raise ModelError(f"{levels.size} opening levels are too few for degree {degree}")
+        self.levels, self.steps = levels, steps
+        self.fit = np.polynomial.Polynomial.fit(levels, steps, degree)
+        self.coefficients = self.fit.convert().coef
+        margin = OPENING_MARGIN * (levels.max() - levels.min())
+        self.span = (levels.min() - margin, levels.max() + margin)
+
+    def __call__(self, output_diff):
+        if not self.span[0] <= output_diff <= self.span[1]:
+            raise ModelError(f"phase-1 output {output_diff:.4f} V is outside the measured opening steps")
+        return float(self.fit(output_diff))
+
+
 @dataclass
 class Stage:
     """The stage at one trim code: its network, its OTA and its load."""
@@ -459,6 +488,7 @@ class Stage:
     load: float = 1e-12
     temp_kelvin: float = 300.15
     settling: bool = True
+    opening: OpeningStep = None
 
     def __post_init__(self):
         extra = [(net, GROUND, self.ota.input_capacitance) for net in ("xp", "xn")]
@@ -526,6 +556,18 @@ class Stage:
         left = settle(final_diff - start_diff, window, loop["slew_rate"], loop["crossover"], loop["margin"])
         return self.driven[phase].solve(charges, inputs, final_diff - left)
 
+    def open_x(self, voltages):
+        """Voltages once p1e has opened the x-side switches: x takes the measured step, every other net stays."""
+        if self.opening is None:
+            return voltages
+        index = self.full.index
+        step = self.opening(voltages[index["outp"]] - voltages[index["outn"]])
+        voltages = voltages.copy()
+        for side, sign in (("xp", 0.5), ("xn", -0.5)):
+            for net in self.phases[2].group_of(side):
+                voltages[index[net]] += sign * step
+        return voltages
+
     def run(self, inputs, hold=1, predicted=None):
         """Differential output at the end of each phase 2 for one differential input a cycle.
 
@@ -545,6 +587,7 @@ class Stage:
             voltages = self.cycle_phase(2, voltages, first)
         for early, value in zip(predicted, inputs):
             voltages = self.cycle_phase(1, voltages, np.array([early / 2, -early / 2]))
+            voltages = self.open_x(voltages)
             voltages = self.cycle_phase(2, voltages, np.array([value / 2, -value / 2]))
             outputs.append(voltages[index["outp"]] - voltages[index["outn"]])
         return np.array(outputs)

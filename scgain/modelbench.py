@@ -17,6 +17,12 @@ OTA_AC = "benches/ota_ac.sp"
 AMPLIFY = "benches/amplify.sp"
 FIXTURE = "benches/fixture.sp"
 TRANSFER = "ota_transfer.txt"
+OPENING = "benches/opening_step.sp"
+OPENING_RECORD = "opening_step.txt"
+OPENING_LEVELS = 9
+# x is read this long before and after each falling p1e crossing; p1 follows p1e by 3.3 ns
+OPENING_BEFORE = 3e-9
+OPENING_AFTER = 2e-9
 SCHEMATIC_CORE = ["spice/core.spice", "spice/ota.spice", "spice/cmfb.spice", "spice/capnet.spice"]
 
 
@@ -56,6 +62,62 @@ def read_transfer(path):
         raise model.ModelError(f"{path}: not a DC sweep")
     # the sweep source sets xp and the bench mirrors it on xn, so the input is twice the sweep
     return 2 * table[:, 0], table[:, 1]
+
+
+def read_opening_record(path):
+    """Time, p1e, differential x and differential output of the opening deck, written by wrdata."""
+    columns = ("time", "v(p1e)", "v(xp)-v(xn)", "v(outp)-v(outn)")
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise model.ModelError(f"{path}: {error}") from None
+    if any(name not in names for name in columns) or table.shape[1] != len(names) or table.shape[0] < 10:
+        raise model.ModelError(f"{path}: not a record of {', '.join(columns)}")
+    if not np.all(np.isfinite(table)):
+        raise model.ModelError(f"{path}: a value is not finite")
+    return tuple(table[:, names.index(name)] for name in columns)
+
+
+def opening_steps(time, p1e, x_diff, out_diff, before=OPENING_BEFORE, after=OPENING_AFTER):
+    """Output level and step of x at every falling crossing of p1e through half its high level.
+
+    The level is the output before the crossing, and the step is x after it less x before it.
+    """
+    time, p1e, x_diff, out_diff = (np.asarray(v, dtype=float) for v in (time, p1e, x_diff, out_diff))
+    if not time.size == p1e.size == x_diff.size == out_diff.size or time.size < 2:
+        raise model.ModelError("the opening record is garbled")
+    if np.any(np.diff(time) <= 0):
+        raise model.ModelError("the opening record's time does not rise")
+    half = p1e.max() / 2
+    falling = np.nonzero((p1e[:-1] >= half) & (p1e[1:] < half))[0]
+    if falling.size == 0:
+        raise model.ModelError("p1e never falls in the opening record")
+    crossings = time[falling] + (half - p1e[falling]) / (p1e[falling + 1] - p1e[falling]) * (
+        time[falling + 1] - time[falling])
+    if crossings[0] - before < time[0] or crossings[-1] + after > time[-1]:
+        raise model.ModelError("the opening record does not cover the reading window of every opening")
+    levels = np.interp(crossings - before, time, out_diff)
+    steps = np.interp(crossings + after, time, x_diff) - np.interp(crossings - before, time, x_diff)
+    return levels, steps
+
+
+def opening_step():
+    """The step of x at the p1e opening against the phase-1 output, from the core alone at this corner."""
+    listed = spice.listed_cells()
+    figures = spice.run("model_opening", spice.deck_body(OPENING, listed=listed), stdcells=False)
+    print(f"opening deck: p1e leads p1 by {model.figure(figures, 'lead_ns'):.2f} ns", flush=True)
+    record = read_opening_record(Path(spice.environment("SIGNOFF_DIR")) / OPENING_RECORD)
+    levels, steps = opening_steps(*record)
+    expected = int(deck_param(OPENING, "warm")) + OPENING_LEVELS
+    if levels.size != expected:
+        raise model.ModelError(f"the opening deck gave {levels.size} openings, not {expected}")
+    # the warm-up openings go
+    levels, steps = levels[-OPENING_LEVELS:], steps[-OPENING_LEVELS:]
+    for level, step in sorted(zip(levels, steps)):
+        print(f"opening at output {level:+.4f} V: x step {1e6 * step:+.3f} uV")
+    return model.OpeningStep(levels, steps)
 
 
 def cmim_values(sizes):
@@ -115,7 +177,9 @@ def build_stage(code=CODE):
     values = cmim_values(model.cmim_sizes(text))
     network = model.network_from_netlist(text, values)
     ota = ota_figures()
-    return model.Stage(network, ota, code=code, load=deck_param(FIXTURE, "cload"), temp_kelvin=temp)
+    opening = opening_step()
+    return model.Stage(network, ota, code=code, load=deck_param(FIXTURE, "cload"), temp_kelvin=temp,
+                       opening=opening)
 
 
 def transistor_gain(code):
@@ -163,6 +227,8 @@ def main():
         "phase1_crossover_mhz": stage.loops[1]["crossover"] / 1e6,
         "phase2_crossover_mhz": stage.loops[2]["crossover"] / 1e6,
         "slew_rate_v_per_us": stage.loops[2]["slew_rate"] * 1e-6,
+        "opening_step_linear_uv_per_v": stage.opening.coefficients[1] * 1e6,
+        "opening_step_cubic_uv_per_v3": stage.opening.coefficients[3] * 1e6,
         "settling_error_pct": settling,
         "noise_uvrms": noise["total"] * 1e6,
         "noise_frozen_uvrms": noise["frozen"] * 1e6,

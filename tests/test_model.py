@@ -343,3 +343,122 @@ def test_garbled_record_fails():
         harmonics.spectrum(record, 41)
     with pytest.raises(harmonics.SpectrumError):
         harmonics.spectrum(coherent(), 3000)
+
+
+# step of x at the p1e opening
+
+def opening_record(levels, steps, cycle=1e-6, edge=0.25e-9):
+    """p1e falling once a cycle at 0.5 us, the output at each level and x stepping 1 ns after the fall."""
+    time = np.arange(0, len(levels) * cycle, 0.1e-9)
+    phase = np.mod(time, cycle)
+    p1e = np.clip(1.2 * (phase - 10e-9) / edge, 0, 1.2) * np.clip(1.2 * (0.5e-6 - phase) / edge, 0, 1.2) / 1.2
+    cycles = np.minimum((time // cycle).astype(int), len(levels) - 1)
+    out = np.asarray(levels)[cycles]
+    stepped = np.cumsum(steps)
+    x = np.where(phase > 0.5e-6 + 1e-9, stepped[cycles], stepped[cycles] - np.asarray(steps)[cycles])
+    return time, p1e, x + 1e-3 * out, out
+
+
+def test_opening_steps_known_answer():
+    levels, steps = [-0.3, 0.2, 0.4], [2e-6, -5e-6, 1e-6]
+    found_levels, found_steps = modelbench.opening_steps(*opening_record(levels, steps))
+    print(f"levels {found_levels}, steps {found_steps}")
+    assert found_levels == pytest.approx(levels, abs=1e-9)
+    assert found_steps == pytest.approx(steps, abs=1e-9)
+
+
+def test_opening_steps_ignore_the_rising_edge():
+    time, p1e, x, out = opening_record([0.1], [3e-6])
+    levels, steps = modelbench.opening_steps(time, p1e, x, out)
+    assert levels.size == 1 and steps[0] == pytest.approx(3e-6, abs=1e-9)
+
+
+def test_opening_steps_without_a_fall_fail():
+    time, p1e, x, out = opening_record([0.1], [3e-6])
+    with pytest.raises(model.ModelError, match="never falls"):
+        modelbench.opening_steps(time, np.full_like(p1e, 1.2), x, out)
+
+
+def test_opening_steps_cut_short_fail():
+    time, p1e, x, out = opening_record([0.1], [3e-6])
+    keep = time < 0.5e-6 + 1e-9
+    with pytest.raises(model.ModelError, match="reading window"):
+        modelbench.opening_steps(time[keep], p1e[keep], x[keep], out[keep])
+
+
+def test_opening_steps_garbled_fail():
+    time, p1e, x, out = opening_record([0.1], [3e-6])
+    with pytest.raises(model.ModelError, match="garbled"):
+        modelbench.opening_steps(time, p1e, x[:-1], out)
+    with pytest.raises(model.ModelError, match="does not rise"):
+        modelbench.opening_steps(time[::-1], p1e, x, out)
+
+
+def test_opening_record_file(tmp_path):
+    time, p1e, x, out = opening_record([0.1, -0.1], [3e-6, -3e-6])
+    path = tmp_path / "opening_step.txt"
+    header = "time v(p1e) v(xp)-v(xn) v(outp)-v(outn)"
+    np.savetxt(path, np.column_stack([time, p1e, x, out]), header=header, comments=" ")
+    record = modelbench.read_opening_record(path)
+    assert modelbench.opening_steps(*record)[1] == pytest.approx([3e-6, -3e-6], abs=1e-9)
+
+    np.savetxt(path, np.column_stack([time, p1e, x]), header="time v(p1e) v(xp)-v(xn)", comments=" ")
+    with pytest.raises(model.ModelError, match="not a record"):
+        modelbench.read_opening_record(path)
+    path.write_text(" " + header + "\n1 2 x 4\n")
+    with pytest.raises(model.ModelError):
+        modelbench.read_opening_record(path)
+    with pytest.raises(model.ModelError):
+        modelbench.read_opening_record(tmp_path / "missing.txt")
+
+
+def test_opening_fit_known_answer():
+    levels = np.linspace(-0.44, 0.44, 9)
+    steps = -25e-6 * levels + 2e-4 * levels ** 3 - 1e-6
+    opening = model.OpeningStep(levels, steps)
+    assert opening.coefficients[:4] == pytest.approx([-1e-6, -25e-6, 0, 2e-4], abs=1e-9)
+    assert opening(0.3) == pytest.approx(-25e-6 * 0.3 + 2e-4 * 0.027 - 1e-6, abs=1e-12)
+
+
+def test_opening_fit_refuses_bad_input():
+    levels = np.linspace(-0.44, 0.44, 9)
+    with pytest.raises(model.ModelError, match="too few"):
+        model.OpeningStep(levels[:6], levels[:6])
+    with pytest.raises(model.ModelError, match="not finite"):
+        model.OpeningStep(levels, np.where(levels > 0.3, np.nan, 0.0))
+    with pytest.raises(model.ModelError, match="pair up"):
+        model.OpeningStep(levels, levels[:-1])
+    with pytest.raises(model.ModelError, match="outside"):
+        model.OpeningStep(levels, levels * 1e-5)(0.5)
+
+
+def opening_stage(steps_of_output):
+    levels = np.linspace(-0.45, 0.45, 11)
+    network = model.network_from_netlist(NETWORK, {})
+    return model.Stage(network, ota(80.0), code=8, settling=False,
+                       opening=model.OpeningStep(levels, steps_of_output(levels)))
+
+
+def test_opening_step_moves_the_gain():
+    # x keeps the step through phase 2, so the output moves by -(C at x)/C2 times it
+    slope = 1e-3
+    base = stage(a0_db=80.0)
+    caps = base.capacitors()
+    k = caps["x_phase2"] / caps["c2"]
+    for sign in (1, -1):
+        shifted = opening_stage(lambda levels: sign * slope * levels)
+        change = shifted.gain(-0.09, 0.09) / base.gain(-0.09, 0.09) - 1
+        print(f"step {sign * slope:+.0e} per V: gain {100 * change:+.4f} %, expected {-100 * k * sign * slope:+.4f} %")
+        assert change == pytest.approx(-k * sign * slope, rel=0.02)
+
+
+def test_opening_step_third_harmonic_known_answer():
+    # a cubic step c v^3 of the phase-1 output v = V sin leaves k c V^3 / 4 at the third harmonic
+    cubic = 1e-3
+    shifted = opening_stage(lambda levels: cubic * levels ** 3)
+    caps = shifted.capacitors()
+    k = caps["x_phase2"] / caps["c2"]
+    expected = 20 * math.log10(k * cubic * 0.4 ** 2 / 4)
+    held = harmonics.spectrum(sfdrbench.record(shifted, warmup=8, lead=0.0), 41)
+    print(f"HD3 {held['hd3_db']:.2f} dBc, closed form {expected:.2f} dBc")
+    assert held["hd3_db"] == pytest.approx(expected, abs=0.3)
