@@ -7,7 +7,7 @@
 .func tcycle(n) {tfirst+n*tclk}
 
 * Nine input levels give phase-1 outputs across the 0.8 Vpp swing and a little beyond, one cycle each
-* after the warm-up at the first. The CM of x still creeps by about 0.5 mV a cycle after the warm-up and
+* after the warm-up at the first. The CM of x still creeps by about 0.2 mV a cycle after the warm-up and
 * moves the step by about 0.5 uV per mV, so the levels alternate in sign to keep that drift out of the
 * odd terms of the fit.
 .param warm=20 vmax=0.11 vicm={vdd/2}
@@ -87,7 +87,7 @@ XCORE vdd vss inp inn outp outn outp outn xp xn cmfb vcm vcmi nbias pbias ncas p
 Clp outp 0 1p
 Cln outn 0 1p
 
-.save v(p1e) v(p1) v(xp) v(xn) v(outp) v(outn) v(cmfb)
+.save v(p1e) v(p1) v(xp) v(xn) v(outp) v(outn)
 .csparam tstop={tfirst+(warm+9)*tclk}
 
 .control
