@@ -215,3 +215,12 @@ numbered L1 to L7, and those found while drawing and building, numbered D1 onwar
      - None needed in the circuit: the budget was pessimistic. The model uses the corrected form, and its
        phase-1 settling keeps the loop factor over every capacitor at x (0.094 at tt).
      - model_agreement at every corner; tests/test_model.py on ideal networks
+   * - D10
+     - Found while checking the model's spectrum: the stage's third harmonic at 10 kHz and 0.8 Vpp is -89.8 dBc
+       on the extracted core at tt, static and real (it falls with the amplitude and does not move with
+       tolerances ten times tighter), against -122.7 dBc in a model of the OTA's curvature alone. It comes from
+       the charge that x keeps when p1e opens the two NMOS x-side switches, which depends on the phase-1 output.
+     - minor
+     - None needed in the circuit: the SFDR is about 90 dB against the 66 dB of the stretch row. The model takes
+       the step of x at the opening from a block run of the core at the corner (benches/opening_step.sp).
+     - model_sfdr and model_agreement in CI; make hd3 outside CI (doc/verification.md)
