@@ -201,6 +201,16 @@ stay listed.
 
 The input offset, |mean| plus 3 sigma over 48 samples, is 0.053 mV against 1 mV, and no offset run stopped.
 
+### Third harmonic
+
+`make hd3` at commit 19f5ba4 ran one 10 kHz period at 0.8 Vpp differential output through the whole stage at tt,
+extracted core (`benches/sine.sp`, 100 end-of-phase-2 samples, 15.7 min of one core beside a CI run), and the
+model's SFDR bench at tt. The stage read a third harmonic of -89.8 dBc (SFDR 89.8 dB) and the model -91.9 dBc
+(SFDR 91.9 dB), so the model is 2.1 dB below the transistors against the 6 dB that the check allows, and the
+check passes. Before the model took the charge that x keeps at the p1e opening from `benches/opening_step.sp`,
+it read -122.7 dBc for a held sine and -111.5 dBc for a moving one, and the check missed by 33 and 21.7 dB;
+doc/model.md records the diagnostic runs that found the source.
+
 ### Trim codes
 
 `make codes` ran before the core was drawn, on the schematic with the estimated 1.5 fF at t and at trtol 7. The
