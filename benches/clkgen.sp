@@ -36,7 +36,9 @@ Cpkb parkb 0 60f
 .control
 echo "clkgen: transient with the en restart"
 * start from zero with the supplies ramping, since the phase loops have no unique operating point
-tran 20n 15.6u uic
+* The step is held to 0.2 ns: a longer first step into a clk ramp diverges in the kit's flip-flops,
+* and ngspice does not recover from that point (doc/failures.md).
+tran 20n 15.6u 0 0.2n uic
 
 * keep the waveforms for the datasheet's timing figure
 set wr_singlescale
@@ -138,7 +140,7 @@ print clkgen_run_ua seq_run_ua
 echo "clkgen: transient with en low"
 alterparam enon=0
 reset
-tran 20n 2.2u uic
+tran 20n 2.2u 0 0.2n uic
 meas tran icg0 avg i(vcg) from=1.2u to=2.2u
 meas tran isq0 avg i(vsq) from=1.2u to=2.2u
 let clkgen_off_na = -1e9*icg0

@@ -252,3 +252,13 @@ Once the core was listed with its layout, the trim bench still included `spice/c
 netlist, so ngspice saw two cores and kept the first with a warning, and the noise bench could not find the
 core's devices in the netlist when the core was not listed. The trim bench now leaves out the include of every
 block that signoff supplies, and the noise bench reads the schematic core when the netlist has none.
+
+## Clock generator bench stopped at ff_hot
+
+The first CI run of the plain clock generator and sequencer deck (`benches/clkgen.sp`) stopped at ff_hot with
+"timestep too small" 0.3 ns into the falling clk ramp at 6.87 us, naming the clk node. It is the stop of the
+kit's flip-flops at a clock edge described above: the deck ran at the default step ceiling of 20 ns, so the
+first step into a ramp followed a long quiet stretch. The deck now holds its own maximum step to 0.2 ns, which
+removed the stops of the reduced flip-flop decks, and ran at ff_hot in 7.5 min of one core against 55 s
+before.
+
