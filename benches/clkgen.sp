@@ -9,11 +9,12 @@
 Vcg vddcg 0 PWL(0 0 20n {vdd})
 Vsq vddsq 0 PWL(0 0 20n {vdd})
 
-* clk at 1 MHz through the hub line, en restarted by a 300 ns low pulse at 7.5 us
+* clk at 1 MHz through the hub line, en low again at 7.5 us for rdy's fall; the restart after a short
+* low pulse is left to the logic bench, since each microsecond here costs half a minute
 Vclk clkr 0 PULSE(0 {vdd} 370n 1n 1n 499n 1u)
 Rclk clkr clk 100
 Cclk clk 0 300f
-Ven enr 0 PWL(0 0 100n 0 101n {enon*vdd} 7.5u {enon*vdd} 7.501u 0 7.8u 0 7.801u {enon*vdd})
+Ven enr 0 PWL(0 0 100n 0 101n {enon*vdd} 7.5u {enon*vdd} 7.501u 0)
 Ren enr en 100
 
 XCG vddcg 0 clk en run clkg p1 p1b p1e p1eb p2 p2b p1i p1ib p2t p2tb park parkb clkgen
@@ -34,11 +35,11 @@ Cpk park 0 60f
 Cpkb parkb 0 60f
 
 .control
-echo "clkgen: transient with the en restart"
+echo "clkgen: transient from en rising to en falling"
 * start from zero with the supplies ramping, since the phase loops have no unique operating point
 * The step is held to 0.2 ns: a longer first step into a clk ramp diverges in the kit's flip-flops,
 * and ngspice does not recover from that point (doc/failures.md).
-tran 20n 15.6u 0 0.2n uic
+tran 20n 8u 0 0.2n uic
 
 * keep the waveforms for the datasheet's timing figure
 set wr_singlescale
@@ -113,16 +114,14 @@ end
 let edge_ns = 1e9*vecmax(edge)
 print edge_ns
 
-* run and rdy against en, and the restart
+* run and rdy against en
 meas tran t_run when v(run)=$&vh rise=1 td=100n
 meas tran t_rdy when v(rdy)=$&vh rise=1 td=100n
 meas tran t_rdy_fall when v(rdy)=$&vh fall=1 td=7.4u
-meas tran t_rdy_again when v(rdy)=$&vh rise=1 td=7.8u
 let run_time_us = 1e6*(t_run - 100.5n)
 let rdy_time_us = 1e6*(t_rdy - 100.5n)
 let rdy_fall_ns = 1e9*(t_rdy_fall - 7.5005u)
-let rdy_restart_us = 1e6*(t_rdy_again - 7.8005u)
-print run_time_us rdy_time_us rdy_fall_ns rdy_restart_us
+print run_time_us rdy_time_us rdy_fall_ns
 
 * first p1 pulse after run
 meas tran t_p1first when v(p1)=$&vh rise=1 td=100n

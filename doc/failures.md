@@ -260,5 +260,6 @@ The first CI run of the plain clock generator and sequencer deck (`benches/clkge
 kit's flip-flops at a clock edge described above: the deck ran at the default step ceiling of 20 ns, so the
 first step into a ramp followed a long quiet stretch. The deck now holds its own maximum step to 0.2 ns, which
 removed the stops of the reduced flip-flop decks, and ran at ff_hot in 7.5 min of one core against 55 s
-before.
+before. The transient now ends at 8 us, after rdy falls with en, and leaves the restart after a short low
+pulse to the logic bench, so a run takes 4 min (ss_cold).
 
