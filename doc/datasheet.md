@@ -62,7 +62,7 @@ The ADC must sample on the rising clk edge, which is the end of phase 2.
 
 | Parameter | Value | Source |
 |---|---|---|
-| Non-overlap gap between p1 and p2, shortest | at least 7.9 ns (ff_hot), limit 5 ns | clkgen bench, schematic |
+| Non-overlap gap between p1 and p2, shortest | 7.4 ns at ff_hot (8.3 ns at tt, 10.9 ns at ss_cold), limit 5 ns | clkgen bench, schematic |
 | p1e falls before p1 | 3.3 to 4.3 ns, limit 3 to 5 ns | clkgen bench, schematic |
 | p2 falls after the rising clk edge | 0.6 to 1.4 ns | clkgen bench, schematic |
 | run after en | 3.27 us (edge 4 of clkg) | clkgen bench, schematic |
@@ -92,17 +92,41 @@ is the `signoff run` of `.ci/run` named under each table, recorded in doc/verifi
 | OTA phase margin | both phase networks | 92.0 deg | at least 60 deg | extracted |
 | CMFB phase margin | | 90.2 deg | at least 45 deg | extracted |
 | Bias start-up | en to the unit currents within 5 % | 0.87 us | 3 us | schematic |
-| Model against transistors, gain error at code 8 | tt, ss_cold, ff_hot | | +-0.03 pp | model and extracted |
-| SFDR, 10 kHz, 0.8 Vpp differential output | tt | | at least 66 dB (stretch) | model |
+| Model against transistors, gain error at code 8 | tt, ss_cold, ff_hot | +0.0066 pp (ss_cold) | +-0.03 pp | model and extracted |
+| SFDR, 10 kHz, 0.8 Vpp differential output | tt | 91.9 dB | at least 66 dB (stretch) | model |
+| Third harmonic, 10 kHz, 0.8 Vpp differential output | tt, one period, `make hd3` at commit 19f5ba4 | -89.8 dBc | | extracted |
 | Sequencer bench and reset test | RTL and gate netlist | 0 failures, 0 unknown outputs | 0 | Icarus |
 | Sequencer routed, worst setup and hold slack | slow and fast Liberty, 5 % derate | 4.43 ns, 0.125 ns | at least 0 | OpenROAD flow |
 | Sequencer routing violations | | 0 | 0 | OpenROAD flow |
 
-Figures from the CI run at commit 328f65e, except the sequencer's rows, which come from its benches.
+Figures from the CI run at commit 7cf7838 on a clean clone (doc/verification.md), except the third harmonic, which
+`make hd3` gives outside CI.
+
+The blocks have rows of their own, held at tt, ss_cold and ff_hot in the same run:
+
+| Block row | Figure, worst corner | Limit | Source |
+|---|---|---|---|
+| OTA open-loop gain at the output common mode | 57.4 dB (ff_hot) | at least 56 dB | schematic |
+| OTA open-loop gain at 0.2 V a side | 57.0 dB (ff_hot) | at least 52 dB | schematic |
+| OTA phase margin alone, phase-1 network | 83.9 deg (ss_cold) | at least 70 deg | schematic |
+| OTA phase margin alone, phase-2 network | 77.4 deg (ss_cold) | at least 70 deg | schematic |
+| OTA slew current a side | 24.8 uA (tt) | at least 24 uA | schematic |
+| Clock non-overlap gap | 8.25 ns (tt) in that run; 7.39 ns at ff_hot in a later run | at least 5 ns | schematic |
+| p1e lead before p1 | 3.34 to 4.26 ns; 3.32 ns at ff_hot in a later run | 3 to 5 ns | schematic |
+| rdy after en | 7.27 us | at most 9 us | schematic |
+
+The clock generator deck stopped at ff_hot in that run, at a clk edge in the kit's flip-flops. The deck now holds
+its step to 0.2 ns, and the later run is `signoff sim` of that deck at ff_hot.
 
 ![Gain error after trim against temperature at 1.08 and 1.32 V, extracted core](gain_error.png)
 
 ![Settling of a 0.8 Vpp step at ss_cold, extracted core](settling.png)
+
+![Spectrum of the model's output, 10 kHz at 0.8 Vpp differential, tt](spectrum.png)
+
+`tools/plot_datasheet.py` draws these curves and the timing figure from the run folders of the CI run at
+commit 7cf7838: the trim bench's logs, the waveforms that the settle and clkgen decks write, and the record of
+the model's SFDR bench.
 
 ## Trim procedure
 
@@ -149,8 +173,9 @@ and LVS. The bias block, clock generator and sequencer are not drawn yet.
   low, so the gain error after trim is judged on 11 of 12 samples.
 - Input noise is an estimate: ngspice has no periodic noise analysis, so the clocked noise is built from .noise
   of the core held in each phase and kT/C of the capacitor values.
-- The SFDR figure comes from the model, with the OTA's measured nonlinearity; the stage was not simulated over
-  a full spectrum.
+- The SFDR figure comes from the model, with the OTA's measured DC transfer and the charge that x keeps when p1e
+  opens its switches. One period of a 10 kHz sine through the stage at tt read -89.8 dBc of third harmonic,
+  2.1 dB above the model, but the stage was not simulated over a long record or at the other corners.
 - The bias block, the clock generator and the sequencer are simulated from their schematics and are not drawn.
 - The programmable gain setting (gains of 1 and 2) is not built. The 20-unit capacitor groups are split in
   groups of 5 so that it can be added by switching C1 and C3 units.
