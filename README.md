@@ -39,38 +39,40 @@ while the bias and references settle, then runs, and rdy rises within 9 us.
 
 ## Results
 
-Every figure below is from the `signoff run` of `.ci/run` at commit ad1d53f on a clean clone, recorded in
-[doc/verification.md](doc/verification.md). The core (OTA, CMFB, capacitor network) is drawn by
-`layout/core.py`, and every figure of the stage comes from its extraction; the bias block, the clock generator
-and the sequencer are schematic. Worst case over tt, ss_cold and ff_hot, 0 and 85 C where the row asks, and the
-mismatch samples it names.
+The table follows the characteristics of [doc/datasheet.md](doc/datasheet.md). Figures are from the `signoff
+run` of `.ci/run` at commit 7cf7838 on a clean clone, recorded in [doc/verification.md](doc/verification.md),
+worst case over tt, ss_cold and ff_hot, 0 and 85 C where the row asks, and the mismatch samples it names.
+"Extracted" is the whole stage with the drawn core's extraction and the bias block, clock generator and
+sequencer from their schematics.
 
-| Row | Limit | Figure | Status |
-|---|---|---|---|
-| Gain at the middle code, tt | 3.97 to 4.03 | 3.9960, extracted | met |
-| Gain at the middle code, every corner, 3 samples | 3.97 to 4.03 | 3.9943, extracted | met |
-| Gain error after trim, 4 samples a corner | +-0.15 % | -0.062 % in 11 of 12 samples, extracted | not judged: one run stopped |
-| Input offset, mean plus 3 sigma, 16 samples | +-1 mV | 0.054 mV, extracted | met |
-| Settling of a 0.8 Vpp step, 1 pF a side | 0.05 % | 0.0019 %, extracted | met |
-| Output error 10 us after en | 0.1 % | 0.0023 %, extracted | met |
-| Power-down current, ff_hot | 200 nA | 509 nA, extracted core, schematic clock generator and sequencer | missed |
-| Input current in power-down, 0.2 V across the inputs (project row) | 10 nA | 0.21 nA | met |
-| Active power, tt | 270 uW | 166 uW, extracted | met |
-| Input noise, tt, estimate from .noise and kT/C | 120 uVrms | 88 uVrms, extracted | met |
-| Virtual-ground ratio, tt (stretch) | at least 20 | 105, extracted | met |
-| OTA phase margin | 60 deg | 92.0 deg, extracted | met |
-| CMFB phase margin | 45 deg | 90.2 deg, extracted | met |
-| Bias start-up | 3 us | 0.87 us, schematic | met |
-| Model agreement, SFDR (stretch), logic rows | | not built | open |
+| Row | Limit | Figure | Source | Status |
+|---|---|---|---|---|
+| Gain at the middle code, tt | 3.97 to 4.03 | 3.9960 | extracted | met |
+| Gain at the middle code, every corner, 3 samples | 3.97 to 4.03 | 3.9943 | extracted | met |
+| Gain error after trim, 4 samples a corner | +-0.15 % | -0.062 % in 11 of 12 samples | extracted | not judged: one run stopped |
+| Input offset, mean plus 3 sigma, 16 samples | +-1 mV | 0.054 mV | extracted | met |
+| Settling of a 0.8 Vpp step, 1 pF a side | 0.05 % | 0.0019 % | extracted | met |
+| Output error 10 us after en | 0.1 % | 0.0023 % | extracted | met |
+| Power-down current, ff_hot | 200 nA | 509 nA | extracted core, schematic clock generator and sequencer | missed |
+| Input current in power-down, 0.2 V across the inputs (project row) | 10 nA | 0.21 nA | extracted | met |
+| Active power, tt | 270 uW | 166 uW | extracted | met |
+| Input noise, tt, estimate from .noise and kT/C | 120 uVrms | 88 uVrms | extracted | met |
+| Virtual-ground ratio, tt (stretch) | at least 20 | 105 | extracted | met |
+| OTA phase margin | 60 deg | 92.0 deg | extracted | met |
+| CMFB phase margin | 45 deg | 90.2 deg | extracted | met |
+| Bias start-up | 3 us | 0.87 us | schematic | met |
+| Model against transistors, gain error at code 8 | +-0.03 pp | +0.0066 pp | model and extracted | met |
+| SFDR at 10 kHz, 0.8 Vpp, tt (stretch) | at least 66 dB | 91.9 dB | model | met |
+| Sequencer bench and reset test | 0 | 0 failures, 0 unknown outputs | Icarus, RTL and gate netlist | met |
+| Sequencer setup and hold slack, slow and fast, 5 % derate | at least 0 | 4.43 ns, 0.125 ns | OpenROAD flow | met |
+| Sequencer routing violations | 0 | 0 | OpenROAD flow | met |
 
 The core alone (`signoff/core.toml`) signs off: the kit's DRC with no error, LVS matched, and the OTA phase
-margin of 92.4 deg on its extraction. The stage ended that run with SIGNOFF FAIL, because one trim check
-stopped in ngspice (doc/failures.md); the gain_error row has since been listed open in `signoff/pending` with
-its figure. The same design ran again on a clean clone at commit 328f65e: core SIGNOFF PASS, and the stage
-SIGNOFF OPEN with the same stopped trim check. Attempts against the stops and the power-down current (trtol
-0.5, pinned bias stack nodes, a power gate for the sequencer, a clock generator cut for leakage) are in
-doc/failures.md; none is in the stage yet. The rows that are not met or not built, and the stops, are listed
-in `signoff/pending`, with the figure and the reason.
+margin on its extraction. The stage ends with SIGNOFF OPEN when every failed item is on the pending list: the
+power-down current, which misses its limit, and the gain error after trim, whose check of one mismatch sample
+stops in ngspice. Both are listed in `signoff/pending` with their figures and reasons, and doc/failures.md
+holds the attempts against them. The block rows of the project's own configuration (OTA gain, phase margin and
+slew current, clock non-overlap, p1e lead and rdy time) are in the datasheet.
 
 ![Core layout](doc/core_layout.png)
 
