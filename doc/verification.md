@@ -60,28 +60,35 @@ trim's step model takes its wiring at t from the same extraction. Settling diffe
 
 ## CPU time
 
-The times below are the wall time of one run (ff_hot for powerdown), read from the run folders of the CI run
-on a clean clone while the runs shared the eight cores. A whole-stage transient of about 10 us takes 74 to 87 s
-on the extracted core at trtol 2, against the plan's 30 s.
+The times below are the wall time of one run (ff_hot for powerdown), read from the run folders of the CI run at
+commit 7cf7838 on a clean clone while the runs shared the eight cores and one `make hd3` run. A whole-stage
+transient of about 10 us takes 65 to 99 s on the extracted core at trtol 2, against the plan's 30 s.
 
 | Bench | Run | Time |
 |---|---|---|
-| amplify | tt | 76 s |
-| trim | tt sample 1, five transients | 429 s |
-| offset | tt sample 1 | 75 s |
-| settle | tt, 0 C, two transients | 156 s |
-| wakeup | tt, two transients of 13 and 14 us | 243 s |
-| power | tt | 87 s |
-| powerdown | ff_hot | 18 s |
-| vground | tt | 74 s |
-| noise | tt, two .noise runs | 5 s |
+| amplify | tt | 81 s |
+| trim | tt sample 1, five transients | 414 s |
+| offset | tt sample 1 | 56 s |
+| settle | tt, 0 C, two transients | 145 s |
+| wakeup | tt, two transients of 13 and 14 us | 219 s |
+| power | tt | 81 s |
+| powerdown | ff_hot | 17 s |
+| vground | tt | 78 s |
+| noise | tt, two .noise runs | 7 s |
 | loop | tt, 0 C, eight AC runs | 9 s |
-| startup | tt, 0 C | 2 s |
+| startup | tt, 0 C | 1 s |
+| model | tt: OTA decks, cap_cmim values, the opening-step deck and one amplify transient | 99 s |
+| model_sfdr | tt: OTA decks, opening-step deck and the model's record | 22 s |
+| ota_dc, ota_ac | tt | 2 s, 1 s |
+| clkgen | tt, 15.6 us at the default step (that run) | 55 s |
+| clkgen | ss_cold, 8 us and 2.2 us at 0.2 ns (the deck now; `signoff sim`, alone) | 237 s |
+| logic | RTL and gate netlist in Icarus, with the synthesis | 1 s |
+| flow | the OpenROAD flow and two timing reports | 45 s |
 | core loop (`signoff/core.toml`) | tt, 0 C | 9 s |
 
-The whole of `.ci/run` at commit ad1d53f took 19 min 21 s of wall time (145 min of CPU) on 8 cores, with the two
-configurations side by side. DRC, LVS and extraction of the core took 14 s of it, and `signoff/core.toml` ended
-within the first 7 minutes, so the stage's simulations set the time.
+That `.ci/run` took 22 min 17 s of wall time on 8 cores, with the two configurations side by side and a
+`make hd3` run beside them. The planted faults of the stage took 176 s of it, most of that the model bench
+at three corners under the trim bus fault.
 
 ## Results of the CI run
 
