@@ -92,6 +92,40 @@ at three corners under the trim bus fault.
 
 ## Results of the CI run
 
+### Run of commit 7cf7838
+
+`.ci/run` at commit 7cf7838 on a clean clone, with a copy of the shared folder beside it, exited 2.
+`signoff/core.toml` ended with SIGNOFF PASS. `signoff/scgain.toml` ended with SIGNOFF FAIL, because the clock
+generator deck stopped at ff_hot at a clk edge (doc/failures.md), so its three rows had no value there. The deck
+now holds its step to 0.2 ns and met all three rows at ff_hot in `signoff sim` (gap 7.39 ns, lead 3.32 ns, rdy
+7.27 us). The other failed items were the two rows on the pending list. Every row below is judged on the
+extracted core where the stage is simulated, and the figures of the rows that earlier runs recorded moved by
+less than their last digit.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| gain_error | +-0.15 % | -0.0617 % (range -0.0617 to +0.0590) in 11 of 12 samples | tt sample 4 | not judged: tt sample 2 stopped |
+| model_agreement | +-0.03 pp | +0.0066 pp (tt +0.0004, ff_hot +0.0040) | ss_cold | met |
+| sfdr (stretch) | at least 66 dB | 91.9 dB, model | tt | met |
+| logic_bench, logic_unknown | 0 | 0 and 0 | | met |
+| logic_setup_slack, logic_hold_slack | at least 0 | 4.4324 ns, 0.1248 ns | | met |
+| logic_route_violations | 0 | 0 | | met |
+| ota_gain (project row) | at least 56 dB | 57.42 dB | ff_hot | met |
+| ota_gain_swing (project row) | at least 52 dB | 56.98 dB | ff_hot | met |
+| ota_phase1_margin (project row) | at least 70 deg | 83.89 deg | ss_cold | met |
+| ota_phase2_margin (project row) | at least 70 deg | 77.37 deg | ss_cold | met |
+| ota_slew_current (project row) | at least 24 uA | 24.76 uA | tt | met |
+| clock_nonoverlap (project row) | at least 5 ns | 8.25 ns at tt, 10.85 ns at ss_cold | ff_hot stopped | see above |
+| clock_early_lead (project row) | 3 to 5 ns | 3.34 ns at tt, 4.26 ns at ss_cold | ff_hot stopped | see above |
+| ready_time (project row) | at most 9 us | 7.27 us | ff_hot stopped | see above |
+| powerdown_current | 200 nA | 508.6 nA | ff_hot | missed, pending |
+| input_offset, settling, wakeup, active_power, input_noise, amplify, loop, startup rows | | 0.054 mV, 0.0019 %, 0.0023 %, 166 uW, 88 uVrms, 3.99595 and 3.9943, 92.0 and 90.2 deg, 0.87 us | | met |
+
+The three planted faults of the stage were caught: `startup_sense_net` fails bias_startup, `trim_bus_reversed`
+fails model_agreement and `seq_output_sync_reset` fails logic_bench. The core's `core_xn_track` fails its LVS.
+
+### Earlier runs
+
 All figures are from the `signoff run` of `.ci/run` at commit ad1d53f on a clean clone with a copy of the
 shared folder beside it. The core is the extracted one in every whole-stage row, and the bias block, clock
 generator and sequencer are schematic. Each row was judged at tt, ss_cold and ff_hot, at 0 and 85 C where the
