@@ -62,9 +62,9 @@ The ADC must sample on the rising clk edge, which is the end of phase 2.
 
 | Parameter | Value | Source |
 |---|---|---|
-| Non-overlap gap between p1 and p2, shortest | 7.4 ns at ff_hot (8.3 ns at tt, 10.9 ns at ss_cold), limit 5 ns | clkgen bench, schematic |
+| Non-overlap gap between p1 and p2, shortest | 7.4 ns at ff_hot (8.2 ns at tt, 10.9 ns at ss_cold), limit 5 ns | clkgen bench, schematic |
 | p1e falls before p1 | 3.3 to 4.3 ns, limit 3 to 5 ns | clkgen bench, schematic |
-| p2 falls after the rising clk edge | 0.6 to 1.4 ns | clkgen bench, schematic |
+| p2 falls after the rising clk edge | 0.63 to 1.41 ns | clkgen bench, schematic |
 | run after en | 3.27 us (edge 4 of clkg) | clkgen bench, schematic |
 | rdy after en | 7.27 us, up to 8.0 us when en rises on a clk edge, limit 9 us | clkgen and logic benches |
 
@@ -111,12 +111,13 @@ The blocks have rows of their own, held at tt, ss_cold and ff_hot in the same ru
 | OTA phase margin alone, phase-1 network | 83.9 deg (ss_cold) | at least 70 deg | schematic |
 | OTA phase margin alone, phase-2 network | 77.4 deg (ss_cold) | at least 70 deg | schematic |
 | OTA slew current a side | 24.8 uA (tt) | at least 24 uA | schematic |
-| Clock non-overlap gap | 8.25 ns (tt) in that run; 7.39 ns at ff_hot in a later run | at least 5 ns | schematic |
-| p1e lead before p1 | 3.34 to 4.26 ns; 3.32 ns at ff_hot in a later run | 3 to 5 ns | schematic |
+| Clock non-overlap gap | 7.39 ns (ff_hot) | at least 5 ns | schematic |
+| p1e lead before p1 | 3.32 to 4.26 ns | 3 to 5 ns | schematic |
 | rdy after en | 7.27 us | at most 9 us | schematic |
 
-The clock generator deck stopped at ff_hot in that run, at a clk edge in the kit's flip-flops. The deck now holds
-its step to 0.2 ns, and the later run is `signoff sim` of that deck at ff_hot.
+The clock rows are from the CI run of commit 3f11e1a, in which the clock generator deck holds its step to
+0.2 ns; in the run of 7cf7838 it had stopped at an ff_hot clk edge. Every other figure of the two runs is the
+same.
 
 ![Gain error after trim against temperature at 1.08 and 1.32 V, extracted core](gain_error.png)
 

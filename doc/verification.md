@@ -87,10 +87,23 @@ transient of about 10 us takes 65 to 99 s on the extracted core at trtol 2, agai
 | core loop (`signoff/core.toml`) | tt, 0 C | 9 s |
 
 That `.ci/run` took 22 min 17 s of wall time on 8 cores, with the two configurations side by side and a
-`make hd3` run beside them. The planted faults of the stage took 176 s of it, most of that the model bench
+`make hd3` run beside them. The run of commit 3f11e1a, with the clock generator deck at 0.2 ns (236 to 239 s a
+corner) and nothing beside it, took 26 min 32 s. The planted faults of the stage took 176 s of it, most of that the model bench
 at three corners under the trim bus fault.
 
 ## Results of the CI run
+
+### Run of commit 3f11e1a
+
+`.ci/run` at commit 3f11e1a on a clean clone, with a copy of the shared folder beside it and nothing else
+running, exited 0 after 26 min 32 s of wall time. `signoff/core.toml` ended with SIGNOFF PASS and
+`signoff/scgain.toml` with SIGNOFF OPEN: 25 of its 27 rows met, and the two that were not are the ones on the
+pending list, powerdown_current (508.6 nA) and gain_error (the check of tt sample 2 at 1.08 V and 0 C stopped
+again, the other 11 samples within -0.0617 to +0.0590 %). 188 pytest tests passed. Every figure of the run of
+commit 7cf7838 below came out the same, and the clock generator deck, now at 0.2 ns, met its rows at all three
+corners: gap 7.39 ns (ff_hot), lead 3.32 to 4.26 ns, rdy 7.27 us, in 236 to 239 s a run. The model bench took
+93 to 108 s a corner and the planted faults 189 s. The three planted faults of the stage and the layout fault
+of the core were caught.
 
 ### Run of commit 7cf7838
 
