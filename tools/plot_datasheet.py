@@ -162,7 +162,7 @@ def spectrum(root, out):
 
 def main():
     if len(sys.argv) not in (2, 3):
-        sys.exit(__doc__ or "usage: plot_datasheet.py <run folder> [output folder]")
+        sys.exit("usage: plot_datasheet.py <signoff run folder> [output folder]")
     root = Path(sys.argv[1])
     out = Path(sys.argv[2]) if len(sys.argv) == 3 else Path("doc")
     if not root.is_dir():

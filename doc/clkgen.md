@@ -112,8 +112,8 @@ to `rdy` (`ready_time`, at most 9 us).
 ## Results
 
 Results from the schematic testbench of the earlier block runner, one run at each corner, 50 % crossings. The
-plain deck read the same figures at tt (gap 8.25 ns, lead 3.34 ns, rdy 7.27 us, `signoff sim` of this
-landing); CI runs it at all three corners.
+plain deck, in the CI run of commit 3f11e1a on the schematic, read a gap of 8.25, 10.88 and 7.39 ns, a lead of
+3.33, 4.26 and 3.32 ns and rdy at 7.27 us at tt, ss_cold and ff_hot.
 
 | Result | tt | ss_cold | ff_hot | Target |
 |--------|----|---------|--------|--------|

@@ -263,3 +263,13 @@ removed the stops of the reduced flip-flop decks, and ran at ff_hot in 7.5 min o
 before. The transient now ends at 8 us, after rdy falls with en, and leaves the restart after a short low
 pulse to the logic bench, so a run takes 4 min (ss_cold).
 
+
+## Model missed the stage's third harmonic
+
+The first model read a third harmonic of -122.7 dBc at 10 kHz and 0.8 Vpp, tt, against -89.8 dBc from one
+period of the whole stage on the extracted core, a miss of 33 dB against the 6 dB of the check. It took the
+OTA's curvature as the only nonlinearity. Records at half amplitude, with each level held through its cycle
+and with tolerances ten times tighter showed that the stage's harmonic is static and real, and splitting the
+output's cubic term by where it enters traced it to the charge that x keeps when p1e opens the two NMOS
+x-side switches, which depends on the phase-1 output. The model now adds that step of x, fitted from a short
+block run of the core at the corner (`benches/opening_step.sp`), and reads -91.9 dBc (doc/model.md).

@@ -33,7 +33,7 @@ A sine keeps moving after the prediction. C3 and C4 leave x when p1e falls, half
 
 ## Results
 
-These figures come from `signoff sim ... model --corner tt,ss_cold,ff_hot` on the extracted core, with the bias block and the clock generator as schematics.
+These figures come from `signoff sim ... model --corner tt,ss_cold,ff_hot` at commit ac26600 on the extracted core, with the bias block and the clock generator as schematics. The CI run of commit 3f11e1a read the same model_agreement figures (+0.0004, +0.0066 and +0.0040 pp) and an SFDR of 91.9 dB.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -51,7 +51,7 @@ The model bench took 89 s at tt, most of it in the amplify transient and about 1
 
 ## Third harmonic of the whole stage
 
-One run of `make hd3` (13.7 min) read a third harmonic of -89.8 dBc on the transistors at tt with the extracted core. The model read -111.5 dBc without the opening step, a miss of 21.7 dB against the 6 dB that the check allows. With the step it reads -91.9 dBc (`model_sfdr` at tt), 2.1 dB from the transistors. `make hd3` itself was not run again with the present model. The harmonic belongs to the circuit, not to the simulator, and it comes from the charge that reaches x when p1e opens the x-side switches of C3 and C4.
+One run of `make hd3` (13.7 min) read a third harmonic of -89.8 dBc on the transistors at tt with the extracted core. The model read -111.5 dBc without the opening step, a miss of 21.7 dB against the 6 dB that the check allows. With the step it reads -91.9 dBc (`model_sfdr` at tt), 2.1 dB from the transistors. `make hd3` at commit 19f5ba4, with the step in the model, ran both records again and read -89.8 dBc for the stage and -91.9 dBc for the model, so the check passes (doc/verification.md). The harmonic belongs to the circuit, not to the simulator, and it comes from the charge that reaches x when p1e opens the x-side switches of C3 and C4.
 
 The diagnostic records come from `signoff/hd3/diag.toml`, with decks that `tools/hd3_decks.py` writes from `benches/sine.sp` into `build/hd3/diag`. You run one of them as follows:
 

@@ -89,7 +89,7 @@ The corners tt_hot, ss_hot and ff_cold of the results below are not in the sign-
 
 ## Results
 
-These values come from the schematic testbench that the decks replace, biased by the bias block, in one run of all six corners. The decks reproduce these figures at tt, ss_cold and ff_hot to the digits shown, except the unity-gain frequency (52.8 MHz at tt), the input capacitance (0.256 pF at tt) and the common-mode loop (78.7 deg and 14.1 MHz at tt), whose circuits now share one bias block.
+These values come from the schematic testbench that the decks replace, biased by the bias block, in one run of all six corners. The decks' own figures at tt, ss_cold and ff_hot, from the CI run of commit 3f11e1a on the schematic OTA, are in doc/verification.md. The decks reproduce these figures at tt, ss_cold and ff_hot to the digits shown, except the unity-gain frequency (52.8 MHz at tt), the input capacitance (0.256 pF at tt) and the common-mode loop (78.7 deg and 14.1 MHz at tt), whose circuits now share one bias block.
 
 | quantity | tt | ss_cold | ff_hot | tt_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|

@@ -86,7 +86,7 @@ at every other time. Forcing the D pin itself would force the whole net, and the
 
 ## Results
 
-`signoff sim` of the `logic` bench at tt:
+`signoff sim` of the `logic` bench at commit 9b8f0fc. The CI run of commit 3f11e1a read the same 0 failures and 0 unknown outputs.
 
 | Run | Checks | Failures | Unknown outputs | Latest rdy after en |
 |---|---|---|---|---|

@@ -96,8 +96,8 @@ of violations in the router's report.
 
 ## Results
 
-Routed design, 6_final.odb with its OpenRCX parasitics, from `make flow` and `signoff sim` on the same
-commit. Both gave the same figures.
+Routed design, 6_final.odb with its OpenRCX parasitics, from `make flow` and `signoff sim` at commit cd4497d.
+Both gave the same figures, and so did the CI run of commit 3f11e1a.
 
 | Corner | Worst setup slack | Worst hold slack |
 |---|---|---|
