@@ -62,11 +62,11 @@ The ADC must sample on the rising clk edge, which is the end of phase 2.
 
 | Parameter | Value | Source |
 |---|---|---|
-| Non-overlap gap between p1 and p2, shortest | 7.4 ns at ff_hot (8.2 ns at tt, 10.9 ns at ss_cold), limit 5 ns | clkgen bench, schematic |
-| p1e falls before p1 | 3.3 to 4.3 ns, limit 3 to 5 ns | clkgen bench, schematic |
-| p2 falls after the rising clk edge | 0.63 to 1.41 ns | clkgen bench, schematic |
-| run after en | 3.27 us (edge 4 of clkg) | clkgen bench, schematic |
-| rdy after en | 7.27 us, up to 8.0 us when en rises on a clk edge, limit 9 us | clkgen and logic benches |
+| Non-overlap gap between p1 and p2, shortest | 7.4 ns at ff_hot (8.2 ns at tt, 10.9 ns at ss_cold), limit 5 ns | clkgen bench, schematic, CI run of 3f11e1a |
+| p1e falls before p1 | 3.3 to 4.3 ns, limit 3 to 5 ns | clkgen bench, schematic, CI run of 3f11e1a |
+| p2 falls after the rising clk edge | 0.63 to 1.41 ns | clkgen bench, schematic, CI run of 3f11e1a |
+| run after en | 3.27 us (edge 4 of clkg) | clkgen bench, schematic, CI run of 3f11e1a |
+| rdy after en | 7.27 us, up to 8.0 us when en rises on a clk edge, limit 9 us | clkgen and logic benches, CI run of 3f11e1a |
 
 ## Characteristics
 
@@ -147,6 +147,9 @@ a reading that cannot be trimmed from. The code range covers -0.75 % to +0.75 % 
 
 ## Power-down and wake-up
 
+The figures of this section come from the CI run of commit 7cf7838, extracted core, and the bias start-up
+from the bias block's schematic.
+
 With en low the bias and the vcm divider draw no current, the clock generator holds phase 2 with the clock
 stopped at its first gate, and x, t, cmfb and the outputs are held at 0 V. The sequencer's flip-flops are reset.
 The input pins see only switch junctions: with 0.2 V across them they draw 0.21 nA.
@@ -161,7 +164,7 @@ lasted. rdy rises on edge 8, 7.3 us after en. The output read at the last sample
 
 The core is 206.8 x 351.3 um: the capacitor array of both sides in common-centroid placement with its ring of
 dummy units on top, the OTA under it and the CMFB beside the OTA (doc/core_layout.md). It passes the kit's DRC
-and LVS. The bias block, clock generator and sequencer are not drawn yet.
+and LVS in the CI run of commit 3f11e1a. The bias block, clock generator and sequencer are not drawn yet.
 
 ![Core layout](core_layout.png)
 
