@@ -99,7 +99,7 @@ XMTP mt a vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ fanout 4 into the final stage
 XMTN mt a vss vss sg13_lv_nmos w=0.4u l=0.13u $ off while parked, drives the long XFTP
 XMCP mc ab vdd vdd sg13_lv_pmos w=1u l=0.3u $ off while parked, long, drives XFCN
 XMCN mc ab vss vss sg13_lv_nmos w=0.6u l=0.13u $ fanout 4 into the final stage
-XFTP y mt vdd vdd sg13_lv_pmos w=6u l=0.3u ng=2 $ off while parked, long, 300 fF in 1.07 ns at ss_cold
+XFTP y mt vdd vdd sg13_lv_pmos w=6u l=0.3u ng=2 $ off while parked, long, 300 fF in 1.08 ns at ss_cold
 XFTN y mt vss vss sg13_lv_nmos w=2u l=0.13u $ 300 fF in about 0.7 ns at ss_cold
 XFCP yb mc vdd vdd sg13_lv_pmos w=4u l=0.13u $ 300 fF in about 0.8 ns at ss_cold
 XFCN yb mc vss vss sg13_lv_nmos w=1.2u l=0.13u $ off while parked, 300 fF in 1.19 ns at ss_cold
@@ -126,10 +126,10 @@ XMTP mt a vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ fanout 2 into the final stage
 XMTN mt a vss vss sg13_lv_nmos w=0.2u l=0.13u $ off while parked
 XMCP mc ab vdd vdd sg13_lv_pmos w=0.5u l=0.3u $ off while parked, long
 XMCN mc ab vss vss sg13_lv_nmos w=0.3u l=0.13u $ fanout 2 into the final stage
-XFTP y mt vdd vdd sg13_lv_pmos w=1.5u l=0.3u $ off while parked, long, 60 fF in about 1.2 ns at ss_cold
+XFTP y mt vdd vdd sg13_lv_pmos w=1.5u l=0.3u $ off while parked, long, 60 fF in 0.81 ns at ss_cold
 XFTN y mt vss vss sg13_lv_nmos w=0.6u l=0.13u $ 60 fF in about 1 ns at ss_cold
 XFCP yb mc vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ 60 fF in about 1 ns at ss_cold
-XFCN yb mc vss vss sg13_lv_nmos w=0.3u l=0.13u $ off while parked
+XFCN yb mc vss vss sg13_lv_nmos w=0.3u l=0.13u $ off while parked, 60 fF in 1.06 ns at ss_cold
 .ends
 
 .subckt cg_drv60_high a y yb vdd vss

@@ -33,19 +33,47 @@ instead of glitching for one non-overlap time.
 
 ### Delay cells
 
-The non-overlap delay is an inverter whose 0.3/3 um PMOS pull-up charges a PMOS gate capacitor of about 30 fF,
-so only the falling edge of the sensed phase is delayed. The lead delay that sets p1e ahead of p1 is an
-inverter whose 0.3/3.6 um NMOS pull-down discharges an NMOS gate capacitor of about 40 fF, so it follows the
-NMOS over the corners.
+The non-overlap delay is an inverter whose 0.3/3 um PMOS pull-up charges a 36 fF MIM capacitor, so only the
+falling edge of the sensed phase is delayed. A gate capacitor would sit in inversion in one of the two cells of
+each generator while parked and tunnel about 1.35 nA at ff_hot. Note that the MIM capacitor follows the cap
+corners (0.9 times at cap_bcs), which shortens the gap at ff_hot further.
+
+The lead delay that sets p1e ahead of p1 is driven from the phase-1 request s1. A 0.6/2 um PMOS charges a PMOS
+gate capacitor of about 20 fF after s1 falls, and two inverters follow. The first of them has a 3/0.3 um PMOS
+against a minimum NMOS, so it switches near vdd - |Vtp|. That threshold is lower at ss_cold, where the charging
+current is also lower, and it keeps the lead inside 3 to 5 ns. Both generators use the same lead cell, so p1 and
+p1i fall together.
 
 ### Drivers
 
 Every output pair comes from a complementary driver: the true output through two inverters and the
 complement through three, the first of them minimum size, so the skew is one small gate delay. The final
-stages were sized from the delay table in `doc/sizing/delay_table.csv` (plotted in
-`doc/sizing/delay_table.png`), which `make tables` regenerates. Every gate uses single devices at
-L = 0.13 um. A first version with stacked minimum-width NMOS devices, long-L delay cells and cross-coupled
-drivers leaked less but took about 200 s for a 15 us transient and needed the operating point skipped.
+stages were first sized from the delay table in `doc/sizing/delay_table.csv` (plotted in
+`doc/sizing/delay_table.png`), which `make tables` regenerates.
+
+### Power-down leakage
+
+With `en` low the generator is parked: `p1`, `p1e`, `p2b`, `p1ib`, `p2t` and `parkb` are low, the other lines
+high. Every gate and driver exists in two forms, named by the level its output holds while parked (`_high` or
+`_low`), and only the device that is off while parked is made for low leakage:
+
+- An off PMOS is drawn at L = 0.3 um or longer. At L = 0.3 um it leaks about 0.6 nA/um at ff_hot against
+  4.3 nA/um at L = 0.13 um, and has about half the drive of the same width.
+- An off NMOS is a single device at L = 0.13 um, as narrow as its edge allows (0.2 um in logic, 1.2 um in the
+  300 fF drivers). A longer NMOS leaks more in this PDK, so none is used.
+- Outside the delay cells, the device that is on while parked stays at L = 0.13 um, so the edges back into
+  the parked state, which set the lead and the fall of p1, keep their speed.
+
+Series stacks are used only in the NAND and NOR gates, as before. A stack's middle node sits between two off
+devices in power-down, held only by leakage, and many such nodes broke the stage's operating point in an
+earlier cut (doc/failures.md). Keep every PMOS finger at 5 um or less, because the PDK's model reads up to 35
+times too little off current for wider single fingers. The 6 um final PMOS devices therefore have two
+fingers. Gate tunnelling is part of the budget as well: an inverted NMOS gate draws about 4.5 nA/um2 at ff_hot,
+so no NMOS gate capacitor or long NMOS is used.
+
+The block draws 65.0 nA at ff_hot with `en` low, against 244 nA before. The off devices of the four 300 fF
+drivers take about 26 nA of it, and gate tunnelling about 13 nA in all. Leaving the parked state is now slower, so `p2` falls
+later after `clk` and the 300 fF edges leaving the parked state take up to 1.19 ns at ss_cold.
 
 ### Ports
 
@@ -111,6 +139,30 @@ to `rdy` (`ready_time`, at most 9 us).
 
 ## Results
 
+`benches/clkgen.sp` on the schematic, one `signoff sim` run at each corner with the low-leakage netlist:
+
+| Figure | tt | ss_cold | ff_hot | Target |
+|--------|----|---------|--------|--------|
+| gap_ns, shortest non-overlap | 8.22 | 12.65 | 6.22 | >= 5 |
+| lead_ns, p1e fall before p1 fall | 3.67 | 4.59 | 3.39 | 3 to 5 |
+| clk_to_p2_ns | 1.54 | 2.27 | 1.19 | > 0 |
+| skew_ns, complement skew | 0.10 | 0.14 | 0.09 | < 0.3 |
+| edge_ns, 10-90 % on 300 fF | 0.84 | 1.19 | 0.73 | about 1.3 at ss_cold |
+| p1_first_ns | 493.3 | 488.8 | 495.4 | >= 20 |
+| rdy_time_us | 7.27 | 7.27 | 7.27 | <= 9 |
+| clkgen_run_ua | 4.06 | 3.58 | 4.84 | |
+| clkgen_off_na, `en` low | 2.76 | 0.48 | 65.0 | <= 70 at ff_hot |
+
+With this netlist, the powerdown bench at ff_hot reads 328.65 nA for the whole stage, with the core from
+its extraction and the sequencer still on the supply (174 nA of it). The settle bench at ss_cold reads a
+settling error of 0.0002 % at 0 C and 0.00215 % at 85 C. The operating point with `en` low was also checked over
+mismatch seeds 1 to 8 at ss (1.08 V, 0 C), tt (1.08 V, 0 C) and ff (1.32 V, 85 C), each a copy of the
+powerdown deck run for 20 ns. All 24 converged, 21 of them by source stepping and 3 by gmin stepping. Every
+run came up parked, with a supply current that held steady from 0.5 ns to 20 ns.
+
+The figures below are from the previous clock generator, with single devices at L = 0.13 um.
+
+
 Results from the schematic testbench of the earlier block runner, one run at each corner, 50 % crossings. The
 plain deck, in the CI run of commit 3f11e1a on the schematic, read a gap of 8.25, 10.88 and 7.39 ns, a lead of
 3.33, 4.26 and 3.32 ns and rdy at 7.27 us at tt, ss_cold and ff_hot.
@@ -140,8 +192,8 @@ run repeated the non-overlap and power-down rows within 0.1 ns and 1 nA.
 
 ## Known limitations
 
-The clock generator draws 244 nA and the sequencer 200 nA at ff_hot with `en` low, which together exceed the
-stage's 200 nA power-down limit. The power-gating header that would cut both is not built yet.
+The sequencer draws 174 nA at ff_hot with `en` low, so the stage still exceeds its 200 nA power-down limit
+until the sequencer sits behind its power gate.
 
 The falling edge of `en` is asynchronous to the clock. If it falls during phase 1, the phases end early, and
 `p1i` can dip for the few hundred picoseconds between `clkg` falling and `run` falling. This case is not
