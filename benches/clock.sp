@@ -1,6 +1,15 @@
 * 1 MHz hub clock
 
 * rising edge n at tedge(n), phase 1 while high, 1 ns edges
-.param tfirst=300n tclk=1u
+* Each edge and the 2 ns after it carry a time point every 0.25 to 0.5 ns. ngspice lets its step grow through
+* an edge, and a step that fails to converge where the flip-flops and the phase drivers switch is not
+* recovered: the compiled device models restart from the diverged iterate (doc/failures.md).
+* One period, from tq before its rising edge, repeats from time 0.
+.param tfirst=300n tclk=1u tq=100n
 .func tedge(n) {tfirst+(n-1)*tclk}
-Vclk clksrc 0 PULSE(0 {vdd} {tfirst-0.5n} 1n 1n {tclk/2-1n} {tclk})
+Vclk clksrc 0 PWL(0 0
++ {tq} 0 {tq+0.25n} {0.25*vdd} {tq+0.5n} {0.5*vdd} {tq+0.75n} {0.75*vdd} {tq+1n} {vdd}
++ {tq+1.3n} {vdd} {tq+1.6n} {vdd} {tq+2n} {vdd} {tq+2.5n} {vdd} {tq+3n} {vdd}
++ {tq+tclk/2} {vdd} {tq+tclk/2+0.25n} {0.75*vdd} {tq+tclk/2+0.5n} {0.5*vdd} {tq+tclk/2+0.75n} {0.25*vdd}
++ {tq+tclk/2+1n} 0 {tq+tclk/2+1.3n} 0 {tq+tclk/2+1.6n} 0 {tq+tclk/2+2n} 0 {tq+tclk/2+2.5n} 0 {tq+tclk/2+3n} 0
++ {tclk} 0) r=0 td={tfirst-0.5n-tq}

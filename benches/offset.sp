@@ -7,7 +7,8 @@
 .param code=8
 
 * both inputs at vcm
-Ven ensrc 0 PWL(0 0 100n 0 102n {vdd})
+.param ten=100n
+.include benches/enable.sp
 Vinp inpsrc 0 {vicm}
 Vinn innsrc 0 {vicm}
 

@@ -7,7 +7,8 @@
 .param code=8
 
 * full-scale input, the sign changing every cycle
-Ven ensrc 0 PWL(0 0 100n 0 102n {vdd})
+.param ten=100n
+.include benches/enable.sp
 Vinp inpsrc 0 PULSE({vicm-0.05} {vicm+0.05} {tfirst+5n} 2n 2n {tclk-2n} {2*tclk})
 Vinn innsrc 0 PULSE({vicm+0.05} {vicm-0.05} {tfirst+5n} 2n 2n {tclk-2n} {2*tclk})
 

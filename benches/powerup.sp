@@ -9,7 +9,7 @@
 * en rises 200 ns before the rising clk edge at 2.3 us (ten), or 300 ns after it
 .param ten=2.1u
 .csparam vhalf={vdd/2}
-Ven ensrc 0 PWL(0 0 {ten} 0 {ten+2n} {vdd})
+.include benches/enable.sp
 Vinp inpsrc 0 {vicm}
 Vinn innsrc 0 {vicm}
 

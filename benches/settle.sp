@@ -11,20 +11,34 @@
 .param t7={tedge(7)} t8={t7+tlong} t9={t8+tlong}
 .csparam vhalf={vdd/2}
 .csparam tend={t9+20n}
-Vclk clksrc 0 PWL(0 0
-+ {tedge(1)-0.5n} 0 {tedge(1)+0.5n} {vdd} {tedge(1)+tclk/2-0.5n} {vdd} {tedge(1)+tclk/2+0.5n} 0
-+ {tedge(2)-0.5n} 0 {tedge(2)+0.5n} {vdd} {tedge(2)+tclk/2-0.5n} {vdd} {tedge(2)+tclk/2+0.5n} 0
-+ {tedge(3)-0.5n} 0 {tedge(3)+0.5n} {vdd} {tedge(3)+tclk/2-0.5n} {vdd} {tedge(3)+tclk/2+0.5n} 0
-+ {tedge(4)-0.5n} 0 {tedge(4)+0.5n} {vdd} {tedge(4)+tclk/2-0.5n} {vdd} {tedge(4)+tclk/2+0.5n} 0
-+ {tedge(5)-0.5n} 0 {tedge(5)+0.5n} {vdd} {tedge(5)+tclk/2-0.5n} {vdd} {tedge(5)+tclk/2+0.5n} 0
-+ {tedge(6)-0.5n} 0 {tedge(6)+0.5n} {vdd} {tedge(6)+tclk/2-0.5n} {vdd} {tedge(6)+tclk/2+0.5n} 0
-+ {t7-0.5n} 0 {t7+0.5n} {vdd} {t7+tlong/2-0.5n} {vdd} {t7+tlong/2+0.5n} 0
-+ {t8-0.5n} 0 {t8+0.5n} {vdd} {t8+tlong/2-0.5n} {vdd} {t8+tlong/2+0.5n} 0
-+ {t9-0.5n} 0 {t9+0.5n} {vdd})
+* The clock is the sum of its edges, one source each. Each edge and the 2 ns after it carry a time point
+* every 0.25 to 0.5 ns, as in benches/clock.sp, so that no long step crosses the switching of the flip-flops.
+.subckt clkedge p n t0=0 dv=1
+V p n PWL(0 0 {t0} 0 {t0+0.25n} {0.25*dv*vdd} {t0+0.5n} {0.5*dv*vdd} {t0+0.75n} {0.75*dv*vdd} {t0+1n} {dv*vdd}
++ {t0+1.3n} {dv*vdd} {t0+1.6n} {dv*vdd} {t0+2n} {dv*vdd} {t0+2.5n} {dv*vdd} {t0+3n} {dv*vdd})
+.ends clkedge
+XR1 clksrc c1 clkedge t0={tedge(1)-0.5n} dv=1
+XF1 c1 c2 clkedge t0={tedge(1)+tclk/2-0.5n} dv=-1
+XR2 c2 c3 clkedge t0={tedge(2)-0.5n} dv=1
+XF2 c3 c4 clkedge t0={tedge(2)+tclk/2-0.5n} dv=-1
+XR3 c4 c5 clkedge t0={tedge(3)-0.5n} dv=1
+XF3 c5 c6 clkedge t0={tedge(3)+tclk/2-0.5n} dv=-1
+XR4 c6 c7 clkedge t0={tedge(4)-0.5n} dv=1
+XF4 c7 c8 clkedge t0={tedge(4)+tclk/2-0.5n} dv=-1
+XR5 c8 c9 clkedge t0={tedge(5)-0.5n} dv=1
+XF5 c9 c10 clkedge t0={tedge(5)+tclk/2-0.5n} dv=-1
+XR6 c10 c11 clkedge t0={tedge(6)-0.5n} dv=1
+XF6 c11 c12 clkedge t0={tedge(6)+tclk/2-0.5n} dv=-1
+XR7 c12 c13 clkedge t0={t7-0.5n} dv=1
+XF7 c13 c14 clkedge t0={t7+tlong/2-0.5n} dv=-1
+XR8 c14 c15 clkedge t0={t8-0.5n} dv=1
+XF8 c15 c16 clkedge t0={t8+tlong/2-0.5n} dv=-1
+XR9 c16 0 clkedge t0={t9-0.5n} dv=1
 
 * full-scale step at the start of phase 1 after sample 8
 .param vida=-0.1 vidb=0.1 tstep={t8+5n}
-Ven ensrc 0 PWL(0 0 100n 0 102n {vdd})
+.param ten=100n
+.include benches/enable.sp
 Vinp inpsrc 0 PWL(0 {vicm+vida/2} {tstep} {vicm+vida/2} {tstep+2n} {vicm+vidb/2})
 Vinn innsrc 0 PWL(0 {vicm-vida/2} {tstep} {vicm-vida/2} {tstep+2n} {vicm-vidb/2})
 

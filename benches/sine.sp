@@ -10,7 +10,8 @@
 * The sine starts at edge 11 and the record is one period, the samples of edges 12 to 111, so every
 * harmonic falls in its own bin.
 .param vamp=0.05 fsine=10k tstart={tedge(11)}
-Ven ensrc 0 PWL(0 0 100n 0 102n {vdd})
+.param ten=100n
+.include benches/enable.sp
 Vinp inpsrc 0 SIN({vicm} {vamp} {fsine} {tstart})
 Vinn innsrc 0 SIN({vicm} {-vamp} {fsine} {tstart})
 

@@ -8,7 +8,8 @@
 
 * two levels, the step at the start of phase 1 after sample 8
 .param vida=-0.09 vidb=0.09 tstep={tedge(8)+5n}
-Ven ensrc 0 PWL(0 0 100n 0 102n {vdd})
+.param ten=100n
+.include benches/enable.sp
 Vinp inpsrc 0 PWL(0 {vicm+vida/2} {tstep} {vicm+vida/2} {tstep+2n} {vicm+vidb/2})
 Vinn innsrc 0 PWL(0 {vicm-vida/2} {tstep} {vicm-vida/2} {tstep+2n} {vicm-vidb/2})
 

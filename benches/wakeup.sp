@@ -9,7 +9,7 @@
 * en rises either in phase 2 (ten) or in phase 1 of the hub clock
 .param ten=100n c3high=1
 .csparam vhalf={vdd/2}
-Ven ensrc 0 PWL(0 0 {ten} 0 {ten+2n} {vdd})
+.include benches/enable.sp
 Vinp inpsrc 0 {vicm+0.045}
 Vinn innsrc 0 {vicm-0.045}
 

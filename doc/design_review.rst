@@ -83,8 +83,8 @@ numbered L1 to L7, and those found while drawing and building, numbered D1 onwar
      - A power-gated fallback with the phase lines decaying to 0 V would short the inputs through the PMOS
        switches.
      - serious
-     - The stage is not power-gated (see L1), so the clock generator stays powered and holds phase 2 with both
-       tie switches open in power-down.
+     - Only the sequencer is power-gated (see L1). The clock generator stays powered and holds phase 2 with
+       both tie switches open in power-down.
      - powerdown bench: input current with 0.2 V across the inputs, row powerdown_input_current (at most 10 nA)
    * - R4
      - No clk edge was assigned to the phases, so the ADC might sample the prediction.
@@ -95,13 +95,13 @@ numbered L1 to L7, and those found while drawing and building, numbered D1 onwar
      - Holders keeping the phase lines high while the clock generator's supply is gated would feed the gated rail
        back through each driver's PMOS and well, so the power-down current would stay near 536 nA.
      - fatal
-     - No line is held by a holder. A gated clock generator and sequencer read 136 nA but stopped ngspice at the
-       rail ramp. The sequencer alone behind its own gate (spice/pgate.spice, only gates across the boundary,
-       always-on AND stages with a long pull-up on run and rdy) read 350 nA, and with a clock generator cut at
-       its parked off devices 170 nA, but the gated rail's ramp stopped the wakeup run at ss_cold and the cut
-       clock generator broke the operating point at ss_cold and 0 C (doc/failures.md). Neither is in the stage,
-       and the row stays open after three attempts.
-     - powerdown row at ff_hot (pending); the bench prints the input current at 0.2 V, with a row of its own
+     - No line is held by a holder. The sequencer runs behind its own gate (spice/pgate.spice): only gates cross
+       the boundary, and always-on AND stages with a long pull-up force run and rdy low. The clock generator
+       stays on the always-on supply and parks on low-leakage devices (65 nA at ff_hot against 244 nA). The
+       gated rail's ramp, which had stopped ngspice, simulates since the enable carries time points through it
+       (doc/failures.md).
+     - powerdown row at ff_hot; the bench prints the stage current, the gate's own current, the gated rail and
+       the input current at 0.2 V (row powerdown_input_current)
    * - L2
      - The gated sequencer would power up unreset, and the state rdy = 1, run = 0, count = 3 never left.
      - fatal
@@ -110,18 +110,17 @@ numbered L1 to L7, and those found while drawing and building, numbered D1 onwar
      - logic bench (logic_bench, logic_unknown): all 128 flip-flop states loaded with en high on the RTL and on
        the synthesised gate netlist, and every flip-flop at x at start-up; the earlier RTL with the stuck state
        failed it in 414 checks. benches/powerup.sp (rail from 0 V, rdy flip-flop preset high, en 200 ns before
-       and 300 ns after a clk edge) met at ss_cold and ff_hot, but is not in CI while the gate is not in the
-       stage (signoff/pending)
+       and 300 ns after a clk edge) with the rows powerup_rdy_low, powerup_run_time and powerup_ready_time
    * - L3
      - A runner of the project's own repeated runs that ngspice stopped on with other integration settings.
      - serious
      - Plain decks run by signoff with one set of options. Pins got their capacitance, and the stops at ss_cold
        clock edges were traced to the truncation tolerance, which also left the gain 0.13 % unconverged; the
        options set trtol 2. The remaining stops were traced to Newton failing on a long step through the kit's
-       flip-flops at a clock edge, from which the compiled PSP models do not recover (5 of 36 reduced decks at
-       trtol 2, none at 0.5). trtol 0.5 made CI take 39 minutes and still stopped one run at the start of the
-       third clock ramp, so the options stay at trtol 2 and the stops stay open (signoff/pending). The
-       operating point that failed at 0 C is finding D5 (doc/failures.md).
+       flip-flops at a clock edge, from which the compiled PSP models do not recover. The benches' clock and
+       enable now carry time points through every edge and through the 160 ns after en, so no step across a
+       switching event is longer than about 0.4 ns, and none of 96 whole-stage runs over corners, mismatch,
+       supply and temperature stopped (doc/failures.md). The operating point that failed at 0 C is finding D5.
      - every row in CI and every crossing run at its first try; a stopped run fails its row
    * - L4
      - The trim returned an end code for a part it could not trim, and assumed 1.5 fF of wiring at t.
@@ -182,9 +181,9 @@ numbered L1 to L7, and those found while drawing and building, numbered D1 onwar
        held by leakage and rshunt alone, and at 0 C the operating point of one mismatch sample failed there on NaN
        from the kit's resistor model.
      - serious
-     - Pinning thirteen of them to the rail their stack sits at let that sample run, but the CI run with the pins
-       stopped three other runs, so the bias is back without them and the finding is open.
-     - not covered: the trim check of that sample stops in CI (gain_error and timestep_stops in signoff/pending)
+     - Thirteen of them are pinned to the rail their stack sits at. One operating point of 96 still failed with
+       the power gate in the stage, and rshunt at 100 GOhm let every one of them converge.
+     - every whole-stage run of CI finds its operating point; a failed one fails its row
    * - D6
      - Found while building: the kit's PCell library writes and deletes a fixed file name in TMPDIR while it
        loads, so two KLayout processes that load it at once broke the layout script.

@@ -65,6 +65,25 @@ XC2 ncas enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; min size
 XC3 pbias en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  ; min size
 XC4 pcas en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  ; min size
 
+* Pin the stack nodes in power-down
+* With en low every device of the stacks above is off, and at 0 C their middle nodes were held by nothing
+* but leakage: the operating point of one mismatch sample failed there (doc/failures.md). Each clamp pins
+* a node to the rail its stack already sits at, so no off device gains a larger drain voltage; the nodes
+* between an enable switch or a stacked pair and the opposite rail (nsw, pd5, pc2, pc4, vds1) stay stacked.
+XQPD1 pd1 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1  ; minimum, ties pd1 to vdd, XP1 sees 0 V
+XQPD2 pd2 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1  ; minimum, pd2 between vdd and pbias at vdd
+XQPC1 pc1 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1  ; minimum, XP3B and XP3C stay stacked below it
+XQPP1 pp1 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1  ; minimum, the XP4 stack runs from pcas at vdd to vdd
+XQPP2 pp2 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1  ; minimum, as XQPP1
+XQPCX pcx en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1  ; minimum, as XQPP1
+XQND1 nd1 enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1  ; minimum, nd1 between ncore at 0 V and R2
+XQNX2 nx2 enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1  ; minimum, XN2S and XN2C stay stacked above it
+XQND5 nd5 enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1  ; minimum, nd5 between nbias at 0 V and vss
+XQNC1 nc1 enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1  ; minimum, the XN3 stack runs from ncas at 0 V to vss
+XQNC2 nc2 enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1  ; minimum, as XQNC1
+XQNCX ncx enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1  ; minimum, as XQNC1
+XQPC3 pc3 enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1  ; minimum, XN4B and XN4C stay stacked above it
+
 * Divide vdd into vcm and vcmi with ten equal segments
 XDSA vds1 enb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1  ; stacked pair cuts the off-state leakage, Ron 0.6k in total
 XDSB vtop enb vds1 vdd sg13_lv_pmos w=10u l=0.13u ng=1  ; second device of the stack

@@ -4,8 +4,11 @@
 
 XBIAS vdd vss en enb nbias pbias ncas pcas vcm vcmi bias
 XCLK vdd vss clk en run clkg p1 p1b p1e p1eb p2 p2b p1i p1ib p2t p2tb park parkb clkgen
-* the sequencer is on the always-on supply, so en is also its reset
-XSEQ vdd vss clkg en en run rdy seq
+* the sequencer on its own gated rail
+* Only gates cross between vddq and the always-on supply: clkg, en and rstn into the
+* sequencer, runq and rdyq into the gate's AND stages that hold run and rdy low.
+XSEQ vddq vss clkg en rstn runq rdyq seq
+XPG vdd vss en runq rdyq vddq rstn run rdy pgate
 XCORE vdd vss inp inn outp outn outp outn xp xn cmfb vcm vcmi nbias pbias ncas pcas
 + p1 p1b p1e p1eb p2 p2b p1i p1ib p2t p2tb park parkb enb trim3 trim2 trim1 trim0 core
 

@@ -76,7 +76,11 @@ def convert(json_path, spice_path, top):
             if bit in ("0", "1"):
                 raise SystemExit(f"seq_spice: constant on {cell_name}.{pin}, map it to a tie cell")
             nets.append(names[bit])
-        instance = f"Xu{number}"
+        # name flip-flops after their output, so the power-up bench can preset rdy
+        if "Q" in cell_pins[kind] and cell["connections"].get("Q"):
+            instance = f"Xff_{names[cell['connections']['Q'][0]]}"
+        else:
+            instance = f"Xu{number}"
         lines.append(f"{instance} {' '.join(nets)} {kind}")
     # reject ports tied to constants, hilomap should have left none
     for name, port in module["ports"].items():

@@ -273,3 +273,45 @@ and with tolerances ten times tighter showed that the stage's harmonic is static
 output's cubic term by where it enters traced it to the charge that x keeps when p1e opens the two NMOS
 x-side switches, which depends on the phase-1 output. The model now adds that step of x, fitted from a short
 block run of the core at the corner (`benches/opening_step.sp`), and reads -91.9 dBc (doc/model.md).
+
+## Stops traced to the first step across a switching event
+
+A trim check that stopped in the mismatch run was reproduced on its own (tt, seed 8, 1.32 V, 0 C, code 7).
+Through the 2 ns ramp of en the step grew from 0.2 to 0.4 to 0.8 ns, Newton failed on the 0.8 ns step in
+which the enable buffer switched the bias, the clock generator and the sequencer together, and every retry at
+an eighth of the step failed down to 1e-20 s with NaN in every node. Iteration limits of 40 and 100 stopped at
+the same point, a maximum step of 0.2 ns or time points every 0.1 ns through the ramp let it run.
+
+The public source of ngspice's OSDI interface evaluates the compiled models, the kit's PSP among them, at the
+solution of the last Newton iteration, and ngspice does not restore that solution after a failed step. The
+built-in models restart a retried step from a prediction of the accepted points, the compiled ones from the
+diverged point, so a step that fails once is not recovered (read from the source, not rebuilt here). Each
+stop of this design was such a first failure: at the rise of en, at a clock edge where the flip-flops
+switch, and at the gated sequencer's reset release. The truncation tolerance and the maximum step only made
+those first failures rarer, at a large cost in time.
+
+The benches' clock and enable therefore carry time points through every edge: each clk edge and the 2 ns
+after it a point every 0.25 to 0.5 ns (`benches/clock.sp`), and en the same through its ramp and then every
+0.5 ns up to 100 ns and every 1 ns up to 160 ns after it (`benches/enable.sp`), the time in which the bias
+starts, the gated rail ramps up and the sequencer's reset is released. ngspice lands on each point and
+restarts from it with a tenth of the gap, so no step across these events is longer than about 0.2 to
+0.4 ns. The settling bench builds its irregular clock from one source an edge with the same points.
+
+The stage's amplify deck was run over 96 cases (tt, ss and ff, seeds 1 to 8, 1.08 and 1.32 V, 0 and 85 C,
+code 7), 1.4 us and 10.3 us long. With the previous stimulus 2 of 96 short runs stopped, one at the rise of en
+and one in its operating point (below). With the time points and the bias pins, none of 96 full runs stopped.
+With the power gate in the stage and points up to 100 ns after en, 3 of 96 short runs stopped 100 to 115 ns
+after en at ss and at 85 C, as rstn rose sharply where the slowly rising pg crossed the AND stage's threshold,
+after a step of 0.64 ns. With points up to 160 ns none of 96 stopped. The points cost about 10 % of a
+whole-stage run, and the window after en about 10 s more.
+
+The operating points that failed are a second cause. The bias pins its stack nodes in power-down again
+(`spice/bias.spice`), which let the check of tt sample 2 at 1.08 V and 0 C run. With the low-leakage clock
+generator and the power gate, one of 96 operating points with en low still failed at ss, seed 5, 1.08 V and
+0 C, on NaN from the kit's resistor model after source stepping, and rshunt at 100 GOhm let it and every
+other of the 96 converge. The earlier CI run at 100 GOhm had stopped runs at the third clock ramp, which the
+time points now cover, so the options set rshunt to 100 GOhm.
+
+With the time points in place, the sequencer's power gate (`spice/pgate.spice`) is in the stage, and the clock
+generator parks on low-leakage devices (doc/clkgen.md), each off PMOS long and each off NMOS single and narrow,
+with no series pair added. The powerdown bench reads 173.5 nA at ff_hot against 509 nA before.

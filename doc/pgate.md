@@ -1,12 +1,6 @@
 # Sequencer power gate
 
-The power gate is not in the stage yet. Its power-up bench runs at ss_cold and ff_hot, but a wakeup run at
-ss_cold stopped ngspice 40 ns after en, at the rail ramp (doc/failures.md), and every whole-stage bench raises
-en. The stage runs the sequencer from vdd with en as its reset until the ramp simulates. The power-up bench presets
-the rdy flip-flop through the instance name Xff_rdy, which tools/seq_spice.py wrote at commit 9c77861 and no
-longer writes, so that naming must come back with the gate.
-
-The sequencer's kit cells leak about 174 nA at ff_hot, so they run from a gated rail, vddq, that the power gate
+The sequencer's kit cells leak about 174 nA at ff_hot with en low, so they run from a gated rail, vddq, that the power gate
 (spice/pgate.spice) switches from vdd. The clock generator, the bias and the core stay on the always-on supply.
 Only gates cross between the two supplies: clkg, en and rstn drive inputs of the sequencer, and the
 sequencer's outputs runq and rdyq drive inputs of always-on AND stages. While vddq is off every crossing input
@@ -38,13 +32,21 @@ slow rise of its first delay node, and the header turns off once both en and pg 
 
 | Figure | Run | Value |
 |---|---|---|
-| pg after en | powerup bench, tt | 61 ns |
-| run after en, worse of the two clk phases | powerup bench, tt | 3.70 us |
-| rdy after en, worse of the two clk phases | powerup bench, tt | 7.20 us |
-| highest rdy in six cycles after en, rdy flip-flop preset high | powerup bench, tt | 23 uV |
-| gate and gated sequencer current with en low | powerdown bench, ff_hot | 10.5 nA |
-| vddq with en low | powerdown bench, ff_hot | 3.1 mV |
+| stage current with en low | powerdown bench, ff_hot | 173.5 nA |
+| gate and gated sequencer current with en low | powerdown bench, ff_hot | 10.3 nA |
+| vddq with en low | powerdown bench, ff_hot | 3.4 uV |
+| input current, 0.2 V across the inputs | powerdown bench, ff_hot | 0.24 nA |
+| pg after en, worse of the two clk phases | powerup bench, ss_cold | 96 ns |
+| run after en | powerup bench, ss_cold | 3.70 us |
+| rdy after en | powerup bench, ss_cold | 7.70 us |
+| highest rdy in six cycles after en, rdy flip-flop preset high | powerup bench, ss_cold | 62 uV |
 
-These runs used `signoff sim` on the stage with the gate in place (commit 9c77861, before the slow pg and the
-rail discharge), the extracted core and the schematic of the other blocks. With the slow pg and the rail
-discharge the power-up bench met its three rows at ss_cold (run 3.70 us, rdy 7.70 us) and ff_hot.
+These runs used `signoff sim` on the stage (extracted core, schematic of the other blocks) before the CI
+run; doc/verification.md gives the figures of the CI run at every corner.
+
+## Simulation
+
+The rail ramp, the rise of pg and the release of rstn each switch many of the kit's flip-flop and gate nodes
+at once, at a time that depends on the corner. A step of ngspice that fails to converge there is not
+recovered, so the enable of every whole-stage bench carries time points up to 160 ns after its rise
+(doc/failures.md). A bench that raises en in another way must do the same.
