@@ -13,13 +13,14 @@
 Vinp inpsrc 0 PWL(0 {vicm+vida/2} {tstep} {vicm+vida/2} {tstep+2n} {vicm+vidb/2})
 Vinn innsrc 0 PWL(0 {vicm-vida/2} {tstep} {vicm-vida/2} {tstep+2n} {vicm-vidb/2})
 
-.tran 10n {tedge(10)+20n}
+.tran 10n {tedge(9)+20n}
 .save v(outp) v(outn) v(inp) v(inn) v(clk)
 
 * samples on the rising clk edge, as the ADC takes them
+* The second level is read on the first edge after the step, which the settle row holds within 0.05 %.
 .meas tran voa find par('v(outp)-v(outn)') when v(clk)={vdd/2} rise=8
 .meas tran via find par('v(inp)-v(inn)') when v(clk)={vdd/2} rise=8
-.meas tran vob find par('v(outp)-v(outn)') when v(clk)={vdd/2} rise=10
-.meas tran vib find par('v(inp)-v(inn)') when v(clk)={vdd/2} rise=10
+.meas tran vob find par('v(outp)-v(outn)') when v(clk)={vdd/2} rise=9
+.meas tran vib find par('v(inp)-v(inn)') when v(clk)={vdd/2} rise=9
 .meas tran gain param='(vob-voa)/(vib-via)'
 .end

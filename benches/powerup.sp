@@ -6,8 +6,8 @@
 .include benches/clock.sp
 .param code=8
 
-* en rises 200 ns before the rising clk edge at 2.3 us (ten), or 300 ns after it
-.param ten=2.1u
+* en rises 200 ns before the first rising clk edge at 300 ns (ten), or 300 ns after it
+.param ten=0.1u
 .csparam vhalf={vdd/2}
 .include benches/enable.sp
 Vinp inpsrc 0 {vicm}
@@ -21,7 +21,7 @@ Vinn innsrc 0 {vicm}
 
 .control
 echo "powerup: en 200 ns before a clk edge"
-tran 10n 9.6u
+tran 10n 7.6u
 meas tran t_en when v(en)=$&vhalf rise=1
 meas tran t_pg when v(xdut.xpg.pg)=$&vhalf rise=1
 meas tran t_run when v(xdut.run)=$&vhalf rise=1
@@ -30,9 +30,9 @@ let t_six = t_en + 6u
 meas tran rdy_max max v(rdy) from=$&t_en to=$&t_six
 
 echo "powerup: en 300 ns after a clk edge"
-alterparam ten=2.6u
+alterparam ten=0.6u
 reset
-tran 10n 10.6u
+tran 10n 8.6u
 meas tran t_en when v(en)=$&vhalf rise=1
 meas tran t_pg when v(xdut.xpg.pg)=$&vhalf rise=1
 meas tran t_run when v(xdut.run)=$&vhalf rise=1

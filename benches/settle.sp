@@ -12,10 +12,13 @@
 .csparam vhalf={vdd/2}
 .csparam tend={t9+20n}
 * The clock is the sum of its edges, one source each. Each edge and the 2 ns after it carry a time point
-* every 0.25 to 0.5 ns, as in benches/clock.sp, so that no long step crosses the switching of the flip-flops.
+* every 0.25 to 0.5 ns and the 20 ns after that one every 2 ns, as in benches/clock.sp, so that no long step
+* crosses the switching of the flip-flops and the phase drivers.
 .subckt clkedge p n t0=0 dv=1
 V p n PWL(0 0 {t0} 0 {t0+0.25n} {0.25*dv*vdd} {t0+0.5n} {0.5*dv*vdd} {t0+0.75n} {0.75*dv*vdd} {t0+1n} {dv*vdd}
-+ {t0+1.3n} {dv*vdd} {t0+1.6n} {dv*vdd} {t0+2n} {dv*vdd} {t0+2.5n} {dv*vdd} {t0+3n} {dv*vdd})
++ {t0+1.3n} {dv*vdd} {t0+1.6n} {dv*vdd} {t0+2n} {dv*vdd} {t0+2.5n} {dv*vdd} {t0+3n} {dv*vdd}
++ {t0+5n} {dv*vdd} {t0+7n} {dv*vdd} {t0+9n} {dv*vdd} {t0+11n} {dv*vdd} {t0+13n} {dv*vdd} {t0+15n} {dv*vdd}
++ {t0+17n} {dv*vdd} {t0+19n} {dv*vdd} {t0+21n} {dv*vdd} {t0+23n} {dv*vdd})
 .ends clkedge
 XR1 clksrc c1 clkedge t0={tedge(1)-0.5n} dv=1
 XF1 c1 c2 clkedge t0={tedge(1)+tclk/2-0.5n} dv=-1

@@ -118,9 +118,9 @@ numbered L1 to L7, and those found while drawing and building, numbered D1 onwar
        clock edges were traced to the truncation tolerance, which also left the gain 0.13 % unconverged; the
        options set trtol 2. The remaining stops were traced to Newton failing on a long step through the kit's
        flip-flops at a clock edge, from which the compiled PSP models do not recover. The benches' clock and
-       enable now carry time points through every edge and through the 160 ns after en, so no step across a
-       switching event is longer than about 0.4 ns, and none of 96 whole-stage runs over corners, mismatch,
-       supply and temperature stopped (doc/failures.md). The operating point that failed at 0 C is finding D5.
+       enable now carry time points through every edge, the phase edges after it and the 160 ns after en, so
+       no step across a switching event is longer than about 0.8 ns (doc/failures.md). The operating point
+       that failed at 0 C is finding D5.
      - every row in CI and every crossing run at its first try; a stopped run fails its row
    * - L4
      - The trim returned an end code for a part it could not trim, and assumed 1.5 fF of wiring at t.

@@ -13,7 +13,7 @@ module seq (
 
     // synchronise en
     // rst_n clears every flip-flop; a supply that can come up in any state needs it held low until the
-    // supply is good, and the stage, whose sequencer is always on, ties it to en.
+    // supply is good, so the stage drives it with en AND the power gate's power-good.
     always_ff @(posedge clkg or negedge rst_n) begin
         if (!rst_n) sync <= 2'b00;
         else        sync <= {sync[0], en};

@@ -95,8 +95,9 @@ Port order: `clkgen vdd vss clk en run clkg p1 p1b p1e p1eb p2 p2b p1i p1ib p2t 
 
 ## Sequencer
 
-All flip-flops are reset asynchronously while `en` is low, so a short low pulse
-on `en` restarts the sequence and `rdy` falls with `en`. The first two
+All flip-flops are reset asynchronously while `rst_n` is low. In the stage the sequencer runs from the power
+gate's rail, and `rst_n` is `en` AND power-good (doc/pgate.md), so a short low pulse on `en` restarts the
+sequence and `rdy` falls with `en`. The first two
 flip-flops synchronise `en` to `clkg`. `run` rises two `clkg` cycles after
 synchronisation and `rdy` six cycles after it. Both come straight from
 flip-flops.
@@ -153,8 +154,9 @@ to `rdy` (`ready_time`, at most 9 us).
 | clkgen_run_ua | 4.06 | 3.58 | 4.84 | |
 | clkgen_off_na, `en` low | 2.76 | 0.48 | 65.0 | <= 70 at ff_hot |
 
-With this netlist, the powerdown bench at ff_hot reads 328.65 nA for the whole stage, with the core from
-its extraction and the sequencer still on the supply (174 nA of it). The settle bench at ss_cold reads a
+With this netlist, the powerdown bench at ff_hot read 328.65 nA for the whole stage, with the core from
+its extraction and the sequencer still on the supply (174 nA of it), and 173.5 nA with the sequencer behind
+its power gate. The settle bench at ss_cold reads a
 settling error of 0.0002 % at 0 C and 0.00215 % at 85 C. The operating point with `en` low was also checked over
 mismatch seeds 1 to 8 at ss (1.08 V, 0 C), tt (1.08 V, 0 C) and ff (1.32 V, 85 C), each a copy of the
 powerdown deck run for 20 ns. All 24 converged, 21 of them by source stepping and 3 by gmin stepping. Every
@@ -191,9 +193,6 @@ The lead row comes from a second run with the 3.6 um pull-down of the netlist; t
 run repeated the non-overlap and power-down rows within 0.1 ns and 1 nA.
 
 ## Known limitations
-
-The sequencer draws 174 nA at ff_hot with `en` low, so the stage still exceeds its 200 nA power-down limit
-until the sequencer sits behind its power gate.
 
 The falling edge of `en` is asynchronous to the clock. If it falls during phase 1, the phases end early, and
 `p1i` can dip for the few hundred picoseconds between `clkg` falling and `run` falling. This case is not

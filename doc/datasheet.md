@@ -134,8 +134,8 @@ the model's SFDR bench.
 The trim is applied at test, at 1.2 V and 27 C, with the part running at 1 MHz:
 
 1. Set the trim pins to code 8 (trim3 high, the rest low) and raise en. Wait for rdy.
-2. Apply a differential input of -0.09 V, and read the differential output on a rising clk edge at least two
-   cycles later. Apply +0.09 V and read again.
+2. Apply a differential input of -0.09 V, and read the differential output on a rising clk edge at least one
+   cycle later. Apply +0.09 V and read again.
 3. Pass both (input, output) readings to `scgain.trim.trim_code`. It computes the gain and predicts the gain
    at every code from the trim's step model, whose wiring at the trim node t comes from the extraction of the
    drawn core (0.102 % a step). It returns the code whose predicted gain is nearest 4.

@@ -291,11 +291,12 @@ switch, and at the gated sequencer's reset release. The truncation tolerance and
 those first failures rarer, at a large cost in time.
 
 The benches' clock and enable therefore carry time points through every edge: each clk edge and the 2 ns
-after it a point every 0.25 to 0.5 ns (`benches/clock.sp`), and en the same through its ramp and then every
-0.5 ns up to 100 ns and every 1 ns up to 160 ns after it (`benches/enable.sp`), the time in which the bias
-starts, the gated rail ramps up and the sequencer's reset is released. ngspice lands on each point and
-restarts from it with a tenth of the gap, so no step across these events is longer than about 0.2 to
-0.4 ns. The settling bench builds its irregular clock from one source an edge with the same points.
+after it a point every 0.25 to 0.5 ns, and the 20 ns after that, through the phase edges, one every 2 ns
+(`benches/clock.sp`), and en the same through its ramp and then every 1 ns up to 160 ns after it
+(`benches/enable.sp`), the time in which the bias starts, the gated rail ramps up and the sequencer's reset is
+released. ngspice lands on each point and restarts from it with a tenth of the gap, so no step across these
+events is longer than about 0.4 ns near the edges and 0.8 ns through the phase edges. The settling bench
+builds its irregular clock from one source an edge with the same points.
 
 The stage's amplify deck was run over 96 cases (tt, ss and ff, seeds 1 to 8, 1.08 and 1.32 V, 0 and 85 C,
 code 7), 1.4 us and 10.3 us long. With the previous stimulus 2 of 96 short runs stopped, one at the rise of en
@@ -304,6 +305,14 @@ With the power gate in the stage and points up to 100 ns after en, 3 of 96 short
 after en at ss and at 85 C, as rstn rose sharply where the slowly rising pg crossed the AND stage's threshold,
 after a step of 0.64 ns. With points up to 160 ns none of 96 stopped. The points cost about 10 % of a
 whole-stage run, and the window after en about 10 s more.
+
+The first CI run with these points (commit 3d649ff) still stopped two runs at ss_cold, the amplify run of
+sample 2 and the model bench's amplify run, both at 6.3123 us, 12.8 ns after the seventh rising clk edge.
+With the low-leakage clock generator p1 rises about 17.5 ns after the clk edge at ss_cold, and at that edge
+the step had grown to 3.1 ns after the 3 ns of points, so the next step crossed the switching of the gap cell,
+the phase-1 drivers and the network's switches together. At the edges before it the step had been cut to
+0.04 ns before p1 moved. The clock now carries a point every 2 ns for 20 ns after the first 3 ns of each edge,
+and the stopped run of sample 2 runs through, reading a gain of 3.99468.
 
 The operating points that failed are a second cause. The bias pins its stack nodes in power-down again
 (`spice/bias.spice`), which let the check of tt sample 2 at 1.08 V and 0 C run. With the low-leakage clock

@@ -4,20 +4,21 @@ Every row of the specification has one bench in `signoff/scgain.toml`, run by `s
 (OTA, CMFB and capacitor network) is drawn, and every whole-stage bench simulates its extraction: Magic's
 capacitance extraction through `signoff extract`, with the parallel fingers of each device merged into one
 device (`make extraction`), which signoff checks against the schematic. The bias block and the clock generator
-are simulated from their schematics, the sequencer at transistor level from the kit's cell SPICE through the
-netlist that Yosys synthesises in the build. `signoff/core.toml` signs off the drawn core alone: the kit's
+and the sequencer's power gate are simulated from their schematics, the sequencer at transistor level from
+the kit's cell SPICE through the netlist that Yosys synthesises in the build, on the gated rail. `signoff/core.toml` signs off the drawn core alone: the kit's
 DRC, LVS, the extraction and the loop bench on the extracted core fed from ideal bias references.
 
 ## Benches
 
 | Bench | Rows | What it does |
 |---|---|---|
-| amplify | amplify_typical, amplify_corners | two differential inputs of -0.09 and +0.09 V through 1 kOhm a side, stepped 5 ns into phase 1, read on the rising clk edges 8 and 10 |
+| amplify | amplify_typical, amplify_corners | two differential inputs of -0.09 and +0.09 V through 1 kOhm a side, stepped 5 ns into phase 1 after edge 8, read on the rising clk edges 8 and 9 |
 | trim | gain_error | `python3 -m scgain.trimbench`: amplify at code 8, 1.2 V and 27 C, the code from `scgain.trim`, then amplify at that code at 1.08 and 1.32 V, 0 and 85 C; prints the worst error |
 | offset | input_offset | both inputs at vcm, output at edge 8 over the nominal gain |
 | settle | settling | a 0.8 Vpp differential output step 5 ns into phase 1, against the same circuit with the last two cycles four times longer; the first sample after the step and the steady full-scale sample before it, worst of the two |
 | wakeup | wakeup | en 200 ns before and 300 ns after a rising clk edge, C3 outer plates preset to opposite rails; the last end-of-phase-2 sample by en + 10 us against the one three cycles later, set to 100 % if rdy is low |
-| powerdown | powerdown_current, powerdown_input_current | en low, clk at 1 MHz, 0.2 V across the inputs; supply and input current over four cycles |
+| powerdown | powerdown_current, powerdown_input_current | en low, clk at 1 MHz, 0.2 V across the inputs; supply and input current over four cycles, and a second power gate with its sequencer on a supply of its own for the gate's current and the gated rail |
+| powerup | powerup_rdy_low, powerup_run_time, powerup_ready_time (project rows) | the gated rail started at 0 V with the rdy flip-flop preset high, en 200 ns before and 300 ns after a rising clk edge; the highest rdy in six cycles, and run and rdy after en, worse of the two |
 | power | active_power | full-scale input changing sign every cycle, supply power over two cycles after rdy |
 | noise | input_noise | `python3 -m scgain.noisebench`: kT/C of the charge frozen on x from the capacitor values of the schematic, and the OTA and phase-2 switch terms from .noise of the core held in each phase, devices grouped by their gate nets, integrated from 10 kHz to 1 GHz; an estimate |
 | vground | virtual_ground_ratio | x at the end of both phases for two inputs; the change of x over the change of its phase-to-phase step |
@@ -34,10 +35,12 @@ DRC, LVS, the extraction and the loop bench on the extracted core fed from ideal
 | core loop | ota_stability of `signoff/core.toml` | the loop bench on the extracted core alone, with unit currents into NU and PU diodes and the divider taps as ideal references |
 
 Every whole-stage bench is a plain deck that signoff runs with one set of options: gear integration, reltol
-5e-4, abstol 1e-11, vntol 1e-5, rshunt 1 TOhm and trtol 2 (doc/failures.md has the reasons). Every transient
+5e-4, abstol 1e-11, vntol 1e-5, rshunt 100 GOhm and trtol 2 (doc/failures.md has the reasons). Every transient
 bench starts from the operating point with en low, holds en low for 100 ns so that every flip-flop is reset,
 drives clk and en from a hub buffer with 300 fF of line, puts 200 fF on each input pin, and reads its samples on
-the rising edge of the clk pin. The loop and noise benches give x and cmfb their DC level through bench-only
+the rising edge of the clk pin. The clock carries a time point every 0.25 to 0.5 ns through each edge and the
+2 ns after it and every 2 ns for 20 ns more, and en every 0.25 to 1 ns through its ramp and up to 160 ns after
+it (`benches/clock.sp`, `benches/enable.sp`), because a step that fails to converge there is not recovered. The loop and noise benches give x and cmfb their DC level through bench-only
 noiseless servo resistors of 2 MOhm, which open above 150 kHz.
 
 ## Schematic and extraction
