@@ -124,9 +124,10 @@ takes the pin order of every cell from the `.subckt` lines of the kit's cell SPI
 `benches/clkgen.sp` is a plain deck that `signoff` runs at any corner of the configuration. It connects the
 clock generator to the generated sequencer, each on its own supply so that their currents read apart, drives
 `clk` at 1 MHz with 1 ns edges through 100 Ohm and 300 fF, raises `en` at 100 ns and drops it at 7.5 us. A
-second transient repeats the run with `en` held low to measure the power-down current. Both hold the time step
-to 0.2 ns, because a longer first step into a clk ramp stops ngspice in the kit's flip-flops
-(doc/failures.md), so a run takes about 4 minutes. The restart after a short low pulse on `en` is checked by
+second transient repeats the run with `en` held low to measure the power-down current. The supply ramp, the
+edges of `en` and every clk edge with the phase edges after it carry time points 0.25 to 2 ns apart, because
+a long step into those events stops ngspice in the kit's flip-flops (doc/failures.md); a run takes about a
+minute. The restart after a short low pulse on `en` is checked by
 the logic bench (doc/seq.md).
 Run it at one corner with
 

@@ -292,9 +292,10 @@ those first failures rarer, at a large cost in time.
 
 The benches' clock and enable therefore carry time points through every edge: each clk edge and the 2 ns
 after it a point every 0.25 to 0.5 ns, and the 20 ns after that, through the phase edges, one every 2 ns
-(`benches/clock.sp`), and en the same through its ramp and then every 1 ns up to 160 ns after it
-(`benches/enable.sp`), the time in which the bias starts, the gated rail ramps up and the sequencer's reset is
-released. ngspice lands on each point and restarts from it with a tenth of the gap, so no step across these
+(`benches/clock.sp`), and en the same through its ramp and then every 0.5 ns up to 100 ns and every 1 ns up
+to 160 ns after it (`benches/enable.sp`), the time in which the bias starts, the gated rail ramps up and the
+sequencer's reset is released. With a point every 1 ns from 6 ns on, the settle run at ff_hot and 0 C stopped
+55 ns after en, where the rail ramps fastest, and ran with the 0.5 ns points. ngspice lands on each point and restarts from it with a tenth of the gap, so no step across these
 events is longer than about 0.4 ns near the edges and 0.8 ns through the phase edges. The settling bench
 builds its irregular clock from one source an edge with the same points.
 
@@ -324,3 +325,7 @@ time points now cover, so the options set rshunt to 100 GOhm.
 With the time points in place, the sequencer's power gate (`spice/pgate.spice`) is in the stage, and the clock
 generator parks on low-leakage devices (doc/clkgen.md), each off PMOS long and each off NMOS single and narrow,
 with no series pair added. The powerdown bench reads 173.5 nA at ff_hot against 509 nA before.
+
+The clock generator's own deck now carries time points through its supply ramp, the edges of en and every clk
+edge with the phase edges after it, in place of the 0.2 ns step ceiling, and runs in about a minute a corner
+against four; its figures agree with the earlier runs within 0.01 ns and 0.001 us.
