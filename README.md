@@ -40,40 +40,40 @@ while the bias and references settle, then runs, and rdy rises within 9 us.
 ## Results
 
 The table follows the characteristics of [doc/datasheet.md](doc/datasheet.md). Figures are from the `signoff
-run` of `.ci/run` at commit 7cf7838 on a clean clone, recorded in [doc/verification.md](doc/verification.md),
+run` of `.ci/run` at commit 5595f3c on a clean clone, recorded in [doc/verification.md](doc/verification.md),
 worst case over tt, ss_cold and ff_hot, 0 and 85 C where the row asks, and the mismatch samples it names.
-"Extracted" is the whole stage with the drawn core's extraction and the bias block, clock generator and
-sequencer from their schematics.
+"Extracted" is the whole stage with the drawn core's extraction and the bias block, clock generator, power
+gate and sequencer from their schematics.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| Gain at the middle code, tt | 3.97 to 4.03 | 3.9960 | extracted | met |
-| Gain at the middle code, every corner, 3 samples | 3.97 to 4.03 | 3.9943 | extracted | met |
-| Gain error after trim, 4 samples a corner | +-0.15 % | -0.062 % in 11 of 12 samples | extracted | not judged: one run stopped |
+| Gain at the middle code, tt | 3.97 to 4.03 | 3.9957 | extracted | met |
+| Gain at the middle code, every corner, 3 samples | 3.97 to 4.03 | 3.9944 | extracted | met |
+| Gain error after trim, 4 samples a corner | +-0.15 % | -0.068 % | extracted | met |
 | Input offset, mean plus 3 sigma, 16 samples | +-1 mV | 0.054 mV | extracted | met |
-| Settling of a 0.8 Vpp step, 1 pF a side | 0.05 % | 0.0019 % | extracted | met |
-| Output error 10 us after en | 0.1 % | 0.0023 % | extracted | met |
-| Power-down current, ff_hot | 200 nA | 509 nA | extracted core, schematic clock generator and sequencer | missed |
-| Input current in power-down, 0.2 V across the inputs (project row) | 10 nA | 0.21 nA | extracted | met |
+| Settling of a 0.8 Vpp step, 1 pF a side | 0.05 % | 0.0018 % | extracted | met |
+| Output error 10 us after en | 0.1 % | 0.0019 % | extracted | met |
+| Power-down current, ff_hot | 200 nA | 173 nA | extracted core, schematic clock generator, power gate and sequencer | met |
+| Input current in power-down, 0.2 V across the inputs (project row) | 10 nA | 0.24 nA | extracted | met |
 | Active power, tt | 270 uW | 166 uW | extracted | met |
 | Input noise, tt, estimate from .noise and kT/C | 120 uVrms | 88 uVrms | extracted | met |
-| Virtual-ground ratio, tt (stretch) | at least 20 | 105 | extracted | met |
+| Virtual-ground ratio, tt (stretch) | at least 20 | 112 | extracted | met |
 | OTA phase margin | 60 deg | 92.0 deg | extracted | met |
 | CMFB phase margin | 45 deg | 90.2 deg | extracted | met |
 | Bias start-up | 3 us | 0.87 us | schematic | met |
-| Model against transistors, gain error at code 8 | +-0.03 pp | +0.0066 pp | model and extracted | met |
-| SFDR at 10 kHz, 0.8 Vpp, tt (stretch) | at least 66 dB | 91.9 dB | model | met |
+| Model against transistors, gain error at code 8 | +-0.03 pp | +0.011 pp | model and extracted | met |
+| SFDR at 10 kHz, 0.8 Vpp, tt (stretch) | at least 66 dB | 92.0 dB | model | met |
 | Sequencer bench and reset test | 0 | 0 failures, 0 unknown outputs | Icarus, RTL and gate netlist | met |
 | Sequencer setup and hold slack, slow and fast, 5 % derate | at least 0 | 4.43 ns, 0.125 ns | OpenROAD flow | met |
 | Sequencer routing violations | 0 | 0 | OpenROAD flow | met |
 
-The last `.ci/run` on a clean clone, at commit 3f11e1a, exited 0 in 26 min 32 s with the same figures. The
-core alone (`signoff/core.toml`) signs off: the kit's DRC with no error, LVS matched, and the OTA phase
-margin on its extraction. The stage ended with SIGNOFF OPEN, as every failed item is on the pending list: the
-power-down current, which misses its limit, and the gain error after trim, whose check of one mismatch sample
-stops in ngspice. Both are listed in `signoff/pending` with their figures and reasons, and doc/failures.md
-holds the attempts against them. The block rows of the project's own configuration (OTA gain, phase margin and
-slew current, clock non-overlap, p1e lead and rdy time) are in the datasheet.
+That `.ci/run` exited 0 in 30 min 47 s, 47 s over the 30 minutes of the plan (listed in `signoff/pending`).
+The core alone (`signoff/core.toml`) and the whole stage (`signoff/scgain.toml`) both end with SIGNOFF PASS:
+the core with the kit's DRC with no error, LVS matched and the OTA phase margin on its extraction, the stage
+with every row met and its three planted faults caught. The sequencer runs from a rail of its own behind a
+power gate, and the clock generator parks on low-leakage devices, which brought the power-down current from
+509 nA to 173 nA. The block rows of the project's own configuration (OTA gain, phase margin and slew current,
+clock non-overlap, p1e lead, rdy time and the power-up rows) are in the datasheet.
 
 ![Core layout](doc/core_layout.png)
 

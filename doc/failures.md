@@ -294,10 +294,11 @@ The benches' clock and enable therefore carry time points through every edge: ea
 after it a point every 0.25 to 0.5 ns, and the 20 ns after that, through the phase edges, one every 2 ns
 (`benches/clock.sp`), and en the same through its ramp and then every 0.5 ns up to 100 ns and every 1 ns up
 to 160 ns after it (`benches/enable.sp`), the time in which the bias starts, the gated rail ramps up and the
-sequencer's reset is released. With a point every 1 ns from 6 ns on, the settle run at ff_hot and 0 C stopped
-55 ns after en, where the rail ramps fastest, and ran with the 0.5 ns points. ngspice lands on each point and restarts from it with a tenth of the gap, so no step across these
-events is longer than about 0.4 ns near the edges and 0.8 ns through the phase edges. The settling bench
-builds its irregular clock from one source an edge with the same points.
+sequencer's reset is released. ngspice lands on each point and restarts from it with a tenth of the gap, so
+no step across these events is longer than about 0.2 ns after en, 0.4 ns near the clock edges and 0.8 ns
+through the phase edges. The settling bench builds its irregular clock from one source an edge with the same
+points. With a point only every 1 ns from 6 ns after en on, the CI run of commit e66c5c0 stopped the settle
+run at ff_hot and 0 C 55 ns after en, where the rail ramps fastest; it runs with the 0.5 ns points.
 
 The stage's amplify deck was run over 96 cases (tt, ss and ff, seeds 1 to 8, 1.08 and 1.32 V, 0 and 85 C,
 code 7), 1.4 us and 10.3 us long. With the previous stimulus 2 of 96 short runs stopped, one at the rise of en

@@ -63,38 +63,89 @@ trim's step model takes its wiring at t from the same extraction. Settling diffe
 
 ## CPU time
 
-The times below are the wall time of one run (ff_hot for powerdown), read from the run folders of the CI run at
-commit 7cf7838 on a clean clone while the runs shared the eight cores and one `make hd3` run. A whole-stage
-transient of about 10 us takes 65 to 99 s on the extracted core at trtol 2, against the plan's 30 s.
+The times below are the wall time of one run, the longest of the bench's runs, read from the run folders of the
+CI run at commit 5595f3c on a clean clone with nothing else running, while the runs shared the eight cores. A
+whole-stage transient of about 9 us takes 80 to 110 s on the extracted core, against the plan's 30 s.
 
-| Bench | Run | Time |
-|---|---|---|
-| amplify | tt | 81 s |
-| trim | tt sample 1, five transients | 414 s |
-| offset | tt sample 1 | 56 s |
-| settle | tt, 0 C, two transients | 145 s |
-| wakeup | tt, two transients of 13 and 14 us | 219 s |
-| power | tt | 81 s |
-| powerdown | ff_hot | 17 s |
-| vground | tt | 78 s |
-| noise | tt, two .noise runs | 7 s |
-| loop | tt, 0 C, eight AC runs | 9 s |
-| startup | tt, 0 C | 1 s |
-| model | tt: OTA decks, cap_cmim values, the opening-step deck and one amplify transient | 99 s |
-| model_sfdr | tt: OTA decks, opening-step deck and the model's record | 22 s |
-| ota_dc, ota_ac | tt | 2 s, 1 s |
-| clkgen | tt, 15.6 us at the default step (that run) | 55 s |
-| clkgen | ss_cold, 8 us and 2.2 us at 0.2 ns (the deck now; `signoff sim`, alone) | 237 s |
-| logic | RTL and gate netlist in Icarus, with the synthesis | 1 s |
-| flow | the OpenROAD flow and two timing reports | 45 s |
-| core loop (`signoff/core.toml`) | tt, 0 C | 9 s |
+| Bench | Runs | Longest run | Sum |
+|---|---|---|---|
+| trim | 12 samples, five transients each | 569 s | 6116 s |
+| offset | 16 samples | 94 s | 1331 s |
+| amplify | 10 | 111 s | 988 s |
+| settle | 6, two transients each | 204 s | 1145 s |
+| wakeup | 3, transients of 13 and 14 us | 283 s | 841 s |
+| powerup | 3, transients of 7.6 and 8.6 us | 201 s | 567 s |
+| model | 3, OTA decks, opening step and one amplify transient | 134 s | 390 s |
+| clkgen | 3 | 64 s | 181 s |
+| powerdown | 3 | 48 s | 126 s |
+| power, vground | 1 each | 100 s | 199 s |
+| loop, startup, noise, model_sfdr, ota_dc, ota_ac | 20 | 21 s | 117 s |
+| flow, logic | 1 each | 49 s | 50 s |
 
-That `.ci/run` took 22 min 17 s of wall time on 8 cores, with the two configurations side by side and a
-`make hd3` run beside them. The run of commit 3f11e1a, with the clock generator deck at 0.2 ns (236 to 239 s a
-corner) and nothing beside it, took 26 min 32 s. The planted faults of the stage took 176 s of it, most of that the model bench
-at three corners under the trim bus fault.
+The stage's checks took 26.5 min and its planted faults 223 s after them, most of that the model bench under the
+trim bus fault. `.ci/run` took 30 min 47 s of wall time (206 min of CPU), 47 s over the plan's 30 minutes; the
+time points of the clock and enable add about 10 % to each whole-stage run, and the power-up bench, which
+starts among the last, ends the stage's checks. The miss is listed in `signoff/pending`. The run of commit
+3f11e1a, before the power gate and the time points, took 26 min 32 s.
 
 ## Results of the CI run
+
+### Run of commit 5595f3c
+
+`.ci/run` at commit 5595f3c on a clean clone, with a copy of the shared folder beside it and nothing else
+running, exited 0 after 30 min 47 s. `signoff/core.toml` and `signoff/scgain.toml` both ended with SIGNOFF PASS:
+every row met, no run stopped, and the three planted faults of the stage and the layout fault of the core were
+caught. The core is extracted, the bias, clock generator, power gate and sequencer are schematics.
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| gain_error | +-0.15 % | -0.068 % (range -0.068 to +0.042 %) over 12 samples | ff_hot sample 2 |
+| amplify_typical | 3.97 to 4.03 | 3.9957 | tt |
+| amplify_corners | 3.97 to 4.03 | 3.9944 to 3.9985 | ff_hot sample 2 |
+| input_offset | 1 mV | 0.054 mV | tt, 16 samples |
+| settling | 0.05 % | 0.0018 % | ss_cold, 85 C |
+| wakeup | 0.1 % | 0.0019 % | ss_cold |
+| powerdown_current | 200 nA | 173.5 nA | ff_hot |
+| active_power | 270 uW | 166 uW | tt |
+| input_noise | 120 uVrms | 88 uVrms | tt |
+| virtual_ground_ratio (stretch) | at least 20 | 112 | tt |
+| ota_stability | 60 deg | 92.0 deg | ff_hot, 85 C |
+| cmfb_stability | 45 deg | 90.2 deg | ff_hot, 85 C |
+| bias_startup | 3 us | 0.87 us | ss_cold, 85 C |
+| model_agreement | 0.03 pp | +0.011 pp | ss_cold |
+| sfdr (stretch) | 66 dB | 92.0 dB | tt, model |
+| powerdown_input_current (project row) | 10 nA | 0.24 nA | ff_hot |
+| powerup_rdy_low (project row) | 0.1 V | 80 uV | ss_cold |
+| powerup_run_time (project row) | 5 us | 3.70 us | ss_cold |
+| powerup_ready_time (project row) | 9 us | 7.70 us | ss_cold |
+| clock_nonoverlap (project row) | 5 ns | 6.22 ns | ff_hot |
+| clock_early_lead (project row) | 3 to 5 ns | 3.40 to 4.61 ns | ff_hot, ss_cold |
+| ready_time (project row) | 9 us | 7.27 us | ss_cold |
+
+Each trim sample: tt -0.0472, -0.0585, +0.0424, -0.0436; ss_cold -0.0396, -0.0516, +0.0402, -0.0353; ff_hot
+-0.0559, -0.0682, +0.0405, -0.0537 (%). The amplify bench now reads its second level on the first edge after
+the step (edge 9), one cycle earlier than before; at tt that reads a gain 0.006 % lower (3.9957 against 3.9960).
+
+Two CI runs before it failed on stopped runs, and their causes are in doc/failures.md: at commit 3d649ff the
+amplify run of ss_cold sample 2 and the model bench's amplify run at ss_cold stopped at the rise of p1, and at
+commit e66c5c0 the settle run at ff_hot and 0 C stopped 55 ns after en. Every other row of those runs was met
+with the figures above within their last digit.
+
+### Runs against the stops, outside CI
+
+The amplify deck was run with ngspice directly, on copies of the decks that signoff writes, over 96 cases: tt,
+ss and ff with seeds 1 to 8 at 1.08 and 1.32 V and 0 and 85 C, code 7, on the extracted core. These were
+diagnostic runs to find the causes, not checks of the project.
+
+| Stimulus and design | Length | Stopped |
+|---|---|---|
+| before (design of commit 01cde26) | 1.4 us | 2 of 96 (one at the rise of en, one operating point) |
+| time points through each clk edge and en, bias pins | 10.3 us | 0 of 96 |
+| the same with the power gate, en points to 100 ns | 1.4 us | 3 of 96 (reset release) |
+| the same, en points to 160 ns | 1.4 us | 0 of 96 |
+| low-leakage clock generator and power gate, rshunt 1 TOhm | 10.3 us | 1 of 96 (operating point) |
+| the same, rshunt 100 GOhm | 10.3 us | 0 of 96 |
+| the same with the 2 ns points through the phase edges, ss only | 10.3 us | 0 of 32 |
 
 ### Run of commit 3f11e1a
 
@@ -195,6 +246,10 @@ one failed item being gain_error, whose trim check of tt sample 2 at 1.08 V and 
 point as before and which is on the pending list.
 
 ## Outside CI
+
+The runs of this section were made on earlier designs, each named below, and were not repeated after the
+sequencer's power gate, the low-leakage clock generator and the time points of the clock and enable went in
+(commits 3d649ff to 5595f3c). Their figures are those designs' figures.
 
 ### Crossings
 
