@@ -5,10 +5,10 @@
 
 .param enon=1
 
-* separate supplies, ramped, so each block's current reads apart
+* one ramped supply, through a meter for each block so that their currents read apart
 * The ramp and the 40 ns after it carry a time point every 0.25 to 0.5 ns, since every flip-flop and gate
 * resolves its state there, and a step of ngspice that fails to converge is not recovered (doc/failures.md).
-Vcg vddcg 0 PWL(
+Vramp vramp 0 PWL(
 + 0 0 0.25n {0.0125*vdd} 0.5n {0.0250*vdd} 0.75n {0.0375*vdd} 1n {0.0500*vdd} 1.25n {0.0625*vdd} 1.5n {0.0750*vdd} 1.75n {0.0875*vdd}
 + 2n {0.1000*vdd} 2.25n {0.1125*vdd} 2.5n {0.1250*vdd} 2.75n {0.1375*vdd} 3n {0.1500*vdd} 3.25n {0.1625*vdd} 3.5n {0.1750*vdd} 3.75n {0.1875*vdd}
 + 4n {0.2000*vdd} 4.25n {0.2125*vdd} 4.5n {0.2250*vdd} 4.75n {0.2375*vdd} 5n {0.2500*vdd} 5.25n {0.2625*vdd} 5.5n {0.2750*vdd} 5.75n {0.2875*vdd}
@@ -30,28 +30,8 @@ Vcg vddcg 0 PWL(
 + 52n {vdd} 52.5n {vdd} 53n {vdd} 53.5n {vdd} 54n {vdd} 54.5n {vdd} 55n {vdd} 55.5n {vdd}
 + 56n {vdd} 56.5n {vdd} 57n {vdd} 57.5n {vdd} 58n {vdd} 58.5n {vdd} 59n {vdd} 59.5n {vdd}
 + 60n {vdd})
-Vsq vddsq 0 PWL(
-+ 0 0 0.25n {0.0125*vdd} 0.5n {0.0250*vdd} 0.75n {0.0375*vdd} 1n {0.0500*vdd} 1.25n {0.0625*vdd} 1.5n {0.0750*vdd} 1.75n {0.0875*vdd}
-+ 2n {0.1000*vdd} 2.25n {0.1125*vdd} 2.5n {0.1250*vdd} 2.75n {0.1375*vdd} 3n {0.1500*vdd} 3.25n {0.1625*vdd} 3.5n {0.1750*vdd} 3.75n {0.1875*vdd}
-+ 4n {0.2000*vdd} 4.25n {0.2125*vdd} 4.5n {0.2250*vdd} 4.75n {0.2375*vdd} 5n {0.2500*vdd} 5.25n {0.2625*vdd} 5.5n {0.2750*vdd} 5.75n {0.2875*vdd}
-+ 6n {0.3000*vdd} 6.25n {0.3125*vdd} 6.5n {0.3250*vdd} 6.75n {0.3375*vdd} 7n {0.3500*vdd} 7.25n {0.3625*vdd} 7.5n {0.3750*vdd} 7.75n {0.3875*vdd}
-+ 8n {0.4000*vdd} 8.25n {0.4125*vdd} 8.5n {0.4250*vdd} 8.75n {0.4375*vdd} 9n {0.4500*vdd} 9.25n {0.4625*vdd} 9.5n {0.4750*vdd} 9.75n {0.4875*vdd}
-+ 10n {0.5000*vdd} 10.25n {0.5125*vdd} 10.5n {0.5250*vdd} 10.75n {0.5375*vdd} 11n {0.5500*vdd} 11.25n {0.5625*vdd} 11.5n {0.5750*vdd} 11.75n {0.5875*vdd}
-+ 12n {0.6000*vdd} 12.25n {0.6125*vdd} 12.5n {0.6250*vdd} 12.75n {0.6375*vdd} 13n {0.6500*vdd} 13.25n {0.6625*vdd} 13.5n {0.6750*vdd} 13.75n {0.6875*vdd}
-+ 14n {0.7000*vdd} 14.25n {0.7125*vdd} 14.5n {0.7250*vdd} 14.75n {0.7375*vdd} 15n {0.7500*vdd} 15.25n {0.7625*vdd} 15.5n {0.7750*vdd} 15.75n {0.7875*vdd}
-+ 16n {0.8000*vdd} 16.25n {0.8125*vdd} 16.5n {0.8250*vdd} 16.75n {0.8375*vdd} 17n {0.8500*vdd} 17.25n {0.8625*vdd} 17.5n {0.8750*vdd} 17.75n {0.8875*vdd}
-+ 18n {0.9000*vdd} 18.25n {0.9125*vdd} 18.5n {0.9250*vdd} 18.75n {0.9375*vdd} 19n {0.9500*vdd} 19.25n {0.9625*vdd} 19.5n {0.9750*vdd} 19.75n {0.9875*vdd}
-+ 20n {1.0000*vdd} 20.5n {vdd} 21n {vdd} 21.5n {vdd} 22n {vdd} 22.5n {vdd} 23n {vdd} 23.5n {vdd}
-+ 24n {vdd} 24.5n {vdd} 25n {vdd} 25.5n {vdd} 26n {vdd} 26.5n {vdd} 27n {vdd} 27.5n {vdd}
-+ 28n {vdd} 28.5n {vdd} 29n {vdd} 29.5n {vdd} 30n {vdd} 30.5n {vdd} 31n {vdd} 31.5n {vdd}
-+ 32n {vdd} 32.5n {vdd} 33n {vdd} 33.5n {vdd} 34n {vdd} 34.5n {vdd} 35n {vdd} 35.5n {vdd}
-+ 36n {vdd} 36.5n {vdd} 37n {vdd} 37.5n {vdd} 38n {vdd} 38.5n {vdd} 39n {vdd} 39.5n {vdd}
-+ 40n {vdd} 40.5n {vdd} 41n {vdd} 41.5n {vdd} 42n {vdd} 42.5n {vdd} 43n {vdd} 43.5n {vdd}
-+ 44n {vdd} 44.5n {vdd} 45n {vdd} 45.5n {vdd} 46n {vdd} 46.5n {vdd} 47n {vdd} 47.5n {vdd}
-+ 48n {vdd} 48.5n {vdd} 49n {vdd} 49.5n {vdd} 50n {vdd} 50.5n {vdd} 51n {vdd} 51.5n {vdd}
-+ 52n {vdd} 52.5n {vdd} 53n {vdd} 53.5n {vdd} 54n {vdd} 54.5n {vdd} 55n {vdd} 55.5n {vdd}
-+ 56n {vdd} 56.5n {vdd} 57n {vdd} 57.5n {vdd} 58n {vdd} 58.5n {vdd} 59n {vdd} 59.5n {vdd}
-+ 60n {vdd})
+Vcg vddcg vramp 0
+Vsq vddsq vramp 0
 
 * clk at 1 MHz through the hub line, en low again at 7.5 us for rdy's fall; the restart after a short
 * low pulse is left to the logic bench, since each microsecond here costs half a minute

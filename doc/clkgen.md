@@ -122,7 +122,8 @@ takes the pin order of every cell from the `.subckt` lines of the kit's cell SPI
 ## Testbench
 
 `benches/clkgen.sp` is a plain deck that `signoff` runs at any corner of the configuration. It connects the
-clock generator to the generated sequencer, each on its own supply so that their currents read apart, drives
+clock generator to the generated sequencer, each through its own meter on one ramped supply so that their
+currents read apart, drives
 `clk` at 1 MHz with 1 ns edges through 100 Ohm and 300 fF, raises `en` at 100 ns and drops it at 7.5 us. A
 second transient repeats the run with `en` held low to measure the power-down current. The supply ramp, the
 edges of `en` and every clk edge with the phase edges after it carry time points 0.25 to 2 ns apart, because
@@ -141,7 +142,9 @@ to `rdy` (`ready_time`, at most 9 us).
 
 ## Results
 
-`benches/clkgen.sp` on the schematic, one `signoff sim` run at each corner with the low-leakage netlist:
+`benches/clkgen.sp` on the schematic, one `signoff sim` run at each corner with the low-leakage netlist, while
+the deck still held its step to 0.2 ns. The CI run of commit 5595f3c, with the deck on time points, read the
+same gap, lead and rdy time within 0.01 ns and 0.001 us, and 66.5 nA with en low at ff_hot (datasheet):
 
 | Figure | tt | ss_cold | ff_hot | Target |
 |--------|----|---------|--------|--------|

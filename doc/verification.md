@@ -24,7 +24,7 @@ DRC, LVS, the extraction and the loop bench on the extracted core fed from ideal
 | vground | virtual_ground_ratio | x at the end of both phases for two inputs; the change of x over the change of its phase-to-phase step |
 | loop | ota_stability, cmfb_stability | Middlebrook voltage and current injection between the OTA outputs (core pins otap, otan) and the network's outputs, differential and common mode, in both phase networks with the switches held |
 | startup | bias_startup | the bias block alone with its gate loads, from en rising to the unit currents within 5 % |
-| clkgen | clock_nonoverlap, clock_early_lead, ready_time (project rows) | the clock generator and the synthesised sequencer alone on their own supplies, clk at 1 MHz through 100 Ohm and 300 fF, en restarted by a 300 ns low pulse, then en held low for the blocks' power-down current |
+| clkgen | clock_nonoverlap, clock_early_lead, ready_time (project rows) | the clock generator and the synthesised sequencer alone, each through its own supply meter, clk at 1 MHz through 100 Ohm and 300 fF, en restarted by a 300 ns low pulse, then en held low for the blocks' power-down current |
 | ota_dc | ota_gain, ota_gain_swing, ota_slew_current (project rows) | the OTA on the bias block with a DC-only behavioural common-mode loop: operating point and saturation margins, open-loop gain at the output common mode and at 0.2 V a side, the DC transfer that the model takes, and the current a side into held outputs with 0.3 V of differential input |
 | ota_ac | ota_phase1_margin, ota_phase2_margin (project rows) | open-loop gain, GBW and input capacitance at 1 MHz with 1.2 pF a side, the loop gain in the phase-1 and phase-2 networks with a replica input, the common-mode loop, and the input noise density at 10 MHz |
 | ota_tran | | the OTA's cascode levels after en rises, and a full-scale step in the phase-2 network |
