@@ -144,7 +144,8 @@ to `rdy` (`ready_time`, at most 9 us).
 
 `benches/clkgen.sp` on the schematic, one `signoff sim` run at each corner with the low-leakage netlist, while
 the deck still held its step to 0.2 ns. The CI run of commit 5595f3c, with the deck on time points, read the
-same gap, lead and rdy time within 0.01 ns and 0.001 us, and 66.5 nA with en low at ff_hot (datasheet):
+same gap, lead and rdy time within 0.01 ns and 0.001 us, and a `signoff sim` run of that deck read 66.5 nA with
+en low at ff_hot:
 
 | Figure | tt | ss_cold | ff_hot | Target |
 |--------|----|---------|--------|--------|
