@@ -67,7 +67,8 @@ gate and sequencer from their schematics.
 | Sequencer setup and hold slack, slow and fast, 5 % derate | at least 0 | 4.43 ns, 0.125 ns | OpenROAD flow | met |
 | Sequencer routing violations | 0 | 0 | OpenROAD flow | met |
 
-That `.ci/run` exited 0 in 30 min 47 s, 47 s over the 30 minutes of the plan (listed in `signoff/pending`).
+That `.ci/run` exited 0 in 30 min 47 s. A second one at commit 4082a71, after the clock generator deck's
+supply was merged into one ramp, exited 0 in 29 min 42 s with both configurations at SIGNOFF PASS.
 The core alone (`signoff/core.toml`) and the whole stage (`signoff/scgain.toml`) both end with SIGNOFF PASS:
 the core with the kit's DRC with no error, LVS matched and the OTA phase margin on its extraction, the stage
 with every row met and its three planted faults caught. The sequencer runs from a rail of its own behind a
