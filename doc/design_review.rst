@@ -140,9 +140,8 @@ numbered L1 to L7, and those found while drawing and building, numbered D1 onwar
      - serious
      - The configurations run side by side, and each bench's time is recorded. The clock generator's deck runs
        on time points instead of a 0.2 ns step ceiling, and the amplify deck reads the first edge after its
-       step. CI took 30 min 47 s at commit 5595f3c, 47 s over, since the time points and the power-up bench
-       were added.
-     - CI wall time in doc/verification.md; the miss stands in signoff/pending (ci_time)
+       step. CI took 30 min 47 s at commit 5595f3c and 29 min 42 s at commit 4082a71.
+     - CI wall time in doc/verification.md
    * - L7
      - Three runners of the project's own kept corner tables beside the configuration.
      - minor
