@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design work and again after its first revision. The table keeps the fatal and
 serious findings with the fix that the design carries and the test or run that covers each. The cases of the
-second review of the plan follow it, numbered R1 to R4, the findings of the review of the first landing,
-numbered L1 to L7, and those found while drawing and building, numbered D1 onwards.
+second review of the plan follow it, numbered R1 to R4, the findings of the reviews of the landings,
+numbered L1 to L8, and those found while drawing and building, numbered D1 onwards.
 
 .. list-table::
    :header-rows: 1
@@ -150,6 +150,12 @@ numbered L1 to L7, and those found while drawing and building, numbered D1 onwar
        sequencer check (benches/clkgen.sp); the sizing sweeps outside CI keep their own model lines.
      - the OTA rows and the clock rows (clock_nonoverlap, clock_early_lead, ready_time) of signoff/scgain.toml
        at every corner in CI
+   * - L8
+     - The datasheet gave the gain as inverting, and the settling, bias start-up and power-down input current
+       for wider conditions than their benches had.
+     - serious
+     - Sign corrected; each row names its bench's condition.
+     - datasheet and README rows
    * - D1
      - Found while drawing: the drawn x node carries about 85 fF of wiring a side against the 20 fF estimate,
        and each C2 unit about 0.09 fF more than a C1 unit, so the extracted gain at tt sits 0.05 % below the

@@ -51,16 +51,16 @@ gate and sequencer from their schematics.
 | Gain at the middle code, every corner, 3 samples | 3.97 to 4.03 | 3.9944 | extracted | met |
 | Gain error after trim, 4 samples a corner | +-0.15 % | -0.068 % | extracted | met |
 | Input offset, mean plus 3 sigma, 16 samples | +-1 mV | 0.054 mV | extracted | met |
-| Settling of a 0.8 Vpp step, 1 pF a side | 0.05 % | 0.0018 % | extracted | met |
+| Settling of a 0.8 Vpp step, 1 pF a side: first sample after the step against the same sample with the step's cycles four times longer (time settling; the memory of the previous sample carried on x is not included) | 0.05 % | 0.0018 % | extracted | met |
 | Output error 10 us after en | 0.1 % | 0.0019 % | extracted | met |
 | Power-down current, ff_hot | 200 nA | 173 nA | extracted core, schematic clock generator, power gate and sequencer | met |
-| Input current in power-down, 0.2 V across the inputs (project row) | 10 nA | 0.24 nA | extracted | met |
+| Input current in power-down, into inp, 0.2 V above inn, ff_hot (project row) | 10 nA | 0.24 nA | extracted | met |
 | Active power, tt | 270 uW | 166 uW | extracted | met |
 | Input noise, tt, estimate from .noise and kT/C | 120 uVrms | 88 uVrms | extracted | met |
 | Virtual-ground ratio, tt (stretch) | at least 20 | 112 | extracted | met |
 | OTA phase margin | 60 deg | 92.0 deg | extracted | met |
 | CMFB phase margin | 45 deg | 90.2 deg | extracted | met |
-| Bias start-up | 3 us | 0.87 us | schematic | met |
+| Bias start-up, the bias block alone, with gate loads and without the core | 3 us | 0.87 us | schematic | met |
 | Model against transistors, gain error at code 8 | +-0.03 pp | +0.011 pp | model and extracted | met |
 | SFDR at 10 kHz, 0.8 Vpp, tt (stretch) | at least 66 dB | 92.0 dB | model | met |
 | Sequencer bench and reset test | 0 | 0 failures, 0 unknown outputs | Icarus, RTL and gate netlist | met |

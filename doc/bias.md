@@ -47,7 +47,7 @@ These results come from schematic runs of the block testbenches at each corner w
 | tt_cold | tt, typ, typ | 1.20 | 0 | 0.70 | 5.02 | 4.96 | 0.599 | 0.240 | 0.187 | 0.186 | 13.6 | 5.12 | 0.2 |
 | tt_hot | tt, typ, typ | 1.20 | 85 | 0.73 | 5.13 | 5.06 | 0.599 | 0.240 | 0.240 | 0.214 | 13.8 | 5.04 | 5.0 |
 
-vcm and vcmi settle to within 1 mV in 2.1 us or less after en rises at every corner. With a 100 ns enable edge the start-up time grows by less than 0.02 us. The additional headers `ss_hot`, `ff_cold`, `ss_cold_hv` (ss at 1.32 V) and `ff_hot_lv` (ff at 1.08 V) give unit currents between 4.84 uA and 5.31 uA.
+vcm and vcmi settle to within 1 mV in 2.1 us or less after en rises at every corner, in the startup bench, without the core's load. With a 100 ns enable edge the start-up time grows by less than 0.02 us. The additional headers `ss_hot`, `ff_cold`, `ss_cold_hv` (ss at 1.32 V) and `ff_hot_lv` (ff at 1.08 V) give unit currents between 4.84 uA and 5.31 uA.
 
 The cancellation relies on rsil, rppd and rhigh moving together, as the kit corner files assume. If one layer moves alone to its corner sheet resistance at tt, the unit current changes as follows (`tools/layer_sensitivity.sh`):
 

@@ -29,14 +29,13 @@ the first gate, and after en rises it signals a valid output on rdy.
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | inp, inn | input | differential input, common mode VDD/2, 0.2 Vpp differential full scale |
-| outp, outn | output | outp - outn = -4 (inp - inn) is held at the end of phase 2, common mode VDD/2, 1 pF load a side |
+| outp, outn | output | outp - outn = 4 (inp - inn) is held at the end of phase 2, common mode VDD/2, 1 pF load a side |
 | clk | input | 1 MHz, 50 % duty cycle, high is phase 1 (predict) and low is phase 2 (amplify) |
 | en | input | high powers the stage; low stops the clock at the first gate and resets the sequencer |
 | trim3..trim0 | input | static gain trim, code 8 in the middle, a higher code lowers the gain |
 | rdy | output | high once the stage has run six cycles after en was synchronised |
 
-The sign of the gain follows from the inverting phase-2 network. The benches read the gain as the change of
-the output over the change of the input, which is 4 in magnitude.
+The stage does not invert.
 
 ## Operating conditions
 
@@ -82,16 +81,16 @@ is the `signoff run` of `.ci/run` named under each table, recorded in doc/verifi
 | Gain at code 8 | every corner, 3 samples | 3.9944 to 3.9985 | 3.97 to 4.03 | extracted |
 | Gain error after trim | trimmed at 1.2 V and 27 C, held over 1.08 to 1.32 V and 0 to 85 C, 4 samples a corner | -0.068 % (range -0.068 to +0.042 %) | +-0.15 % | extracted |
 | Input offset | mean plus 3 sigma, 16 samples, tt | 0.054 mV | 1 mV | extracted |
-| Settling error of a 0.8 Vpp step | end of phase 2, 1 pF a side, 0 and 85 C | 0.0018 % | 0.05 % | extracted |
+| Settling error of a 0.8 Vpp step | first sample after the step against the same sample with the step's cycles four times longer (time settling; the memory of the previous sample carried on x is not included), 1 pF a side, 0 and 85 C | 0.0018 % | 0.05 % | extracted |
 | Output error 10 us after en | against the settled output | 0.0019 % | 0.1 % | extracted |
 | Power-down current | ff_hot, clk running, en low | 173 nA, 10.3 nA of it in the power gate and the gated sequencer | 200 nA | extracted core, schematic bias, clock generator, power gate and sequencer |
-| Input current in power-down | 0.2 V across the inputs, ff_hot | 0.24 nA | 10 nA (project row) | extracted |
+| Input current in power-down | into inp, 0.2 V above inn, ff_hot | 0.24 nA | 10 nA (project row) | extracted |
 | Active power | tt, 1 MHz | 166 uW | 270 uW | extracted |
 | Input noise, differential | tt, estimate from .noise and kT/C | 88 uVrms | 120 uVrms | extracted |
 | Virtual-ground ratio | tt, uncompensated over compensated | 112 | at least 20 (stretch) | extracted |
 | OTA phase margin | both phase networks | 92.0 deg | at least 60 deg | extracted |
 | CMFB phase margin | | 90.2 deg | at least 45 deg | extracted |
-| Bias start-up | en to the unit currents within 5 % | 0.87 us | 3 us | schematic |
+| Bias start-up | en to the unit currents within 5 %, the bias block alone, with gate loads and without the core | 0.87 us | 3 us | schematic |
 | Model against transistors, gain error at code 8 | tt, ss_cold, ff_hot | +0.011 pp (ss_cold) | +-0.03 pp | model and extracted |
 | SFDR, 10 kHz, 0.8 Vpp differential output | tt | 92.0 dB | at least 66 dB (stretch) | model |
 | Third harmonic, 10 kHz, 0.8 Vpp differential output | tt, one period, `make hd3` at commit 19f5ba4 | -89.8 dBc | | extracted |
@@ -148,15 +147,14 @@ a reading that cannot be trimmed from. The code range covers -0.75 % to +0.75 % 
 
 ## Power-down and wake-up
 
-The figures of this section come from the CI run of commit 5595f3c, extracted core, and the bias start-up
-from the bias block's schematic.
+The figures of this section come from the CI run of commit 5595f3c, extracted core.
 
 With en low the bias and the vcm divider draw no current, the clock generator holds phase 2 with the clock
 stopped at its first gate, and x, t, cmfb and the outputs are held at 0 V. The sequencer's rail is switched off
 by its power gate, which holds run and rdy low with always-on gates (doc/pgate.md).
-The input pins see only switch junctions: with 0.2 V across them they draw 0.24 nA.
+With 0.2 V across the inputs, inp draws 0.24 nA.
 
-When en rises, the bias starts at once (0.87 us at most), and the sequencer's rail ramps up and its reset is
+When en rises, the bias starts at once, and the sequencer's rail ramps up and its reset is
 released by the gate's power-good within about 100 ns. The sequencer synchronises en on two clk edges and
 releases the clock generator on edge 4. Until then the stage holds x at vcmi, the C2 outer plates at vcm and the
 C3 outer plates on the inputs, so the first phase 1 starts from a known charge however long the power-down

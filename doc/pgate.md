@@ -35,7 +35,7 @@ slow rise of its first delay node, and the header turns off once both en and pg 
 | stage current with en low | powerdown bench, ff_hot | 173.5 nA |
 | gate and gated sequencer current with en low | powerdown bench, ff_hot | 10.3 nA |
 | vddq with en low | powerdown bench, ff_hot | 3.4 uV |
-| input current, 0.2 V across the inputs | powerdown bench, ff_hot | 0.24 nA |
+| current into inp, 0.2 V above inn | powerdown bench, ff_hot | 0.24 nA |
 | pg after en, worse of the two clk phases | powerup bench, ss_cold | 96 ns |
 | run after en | powerup bench, ss_cold | 3.70 us |
 | rdy after en | powerup bench, ss_cold | 7.70 us |
