@@ -68,7 +68,9 @@ gate and sequencer from their schematics.
 | Sequencer routing violations | 0 | 0 | OpenROAD flow | met |
 
 That `.ci/run` exited 0 in 30 min 47 s. A second one at commit 4082a71, after the clock generator deck's
-supply was merged into one ramp, exited 0 in 29 min 42 s with both configurations at SIGNOFF PASS.
+supply was merged into one ramp, exited 0 in 29 min 42 s with both configurations at SIGNOFF PASS. A third,
+at commit 7f5eb88 on another machine that took about 40 % more CPU time for the same simulations, exited 0 in
+42 min 15 s with the same figures, over the plan's 30 minutes (listed in `signoff/pending`).
 The core alone (`signoff/core.toml`) and the whole stage (`signoff/scgain.toml`) both end with SIGNOFF PASS:
 the core with the kit's DRC with no error, LVS matched and the OTA phase margin on its extraction, the stage
 with every row met and its three planted faults caught. The sequencer runs from a rail of its own behind a

@@ -86,6 +86,11 @@ The stage's checks took 26.5 min and its planted faults 223 s after them, most o
 trim bus fault. `.ci/run` took 30 min 47 s of wall time (206 min of CPU), 47 s over the plan's 30 minutes.
 With the clock generator deck's two supply ramps merged into one, `.ci/run` at commit 4082a71 on a clean clone,
 with nothing else running, exited 0 in 29 min 42 s (201 min of CPU), both configurations at SIGNOFF PASS.
+`.ci/run` at commit 7f5eb88, which changed documents only, on a clean clone of another machine of eight cores
+with nothing else running, exited 0 in 42 min 15 s (282 min of CPU), both configurations at SIGNOFF PASS with
+the same figures as at commit 5595f3c. The runs read from its folders took longer: the longest trim sample 782 s
+against 569 s, the amplify runs 1300 s in sum against 988 s, the offset runs 1927 s against 1331 s; the stage's
+checks took 36.3 min and its planted faults 304 s. The CI time stands in `signoff/pending`.
 The run of commit 3f11e1a, before the power gate and the time points, took 26 min 32 s.
 
 ## Results of the CI run
