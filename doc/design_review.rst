@@ -140,8 +140,7 @@ numbered L1 to L8, and those found while drawing and building, numbered D1 onwar
      - serious
      - The configurations run side by side, and each bench's time is recorded. The clock generator's deck runs
        on time points instead of a 0.2 ns step ceiling, and the amplify deck reads the first edge after its
-       step. CI took 30 min 47 s at commit 5595f3c, 29 min 42 s at commit 4082a71 and 42 min 15 s at
-       commit 7f5eb88 on a machine that took about 40 % more CPU time for the same simulations (pending).
+       step. The CI times are in doc/verification.md; the CI time stands in signoff/pending.
      - CI wall time in doc/verification.md
    * - L7
      - Three runners of the project's own kept corner tables beside the configuration.

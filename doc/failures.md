@@ -330,3 +330,12 @@ with no series pair added. The powerdown bench reads 173.5 nA at ff_hot against 
 The clock generator's own deck now carries time points through its supply ramp, the edges of en and every clk
 edge with the phase edges after it, in place of the 0.2 ns step ceiling, and runs in about a minute a corner
 against four; its figures agree with the earlier runs within 0.01 ns and 0.001 us.
+
+## CI over 30 minutes on a slower machine
+
+`.ci/run` at commit 7f5eb88, which changed documents only, took 42 min 15 s (282 min of CPU) on a clean clone
+of another eight-core machine, against 29 min 42 s (201 min of CPU) for the same runs at commit 4082a71, with
+the same figures. Cause: a whole-stage transient takes 80 to 110 s on the extracted core against the plan's
+30 s, so CI had less than a minute of margin, and that machine took about 40 % more CPU time for the same
+simulations (the longest trim sample 782 s against 569 s). Fix: not made yet; the CI time is listed in
+`signoff/pending`.
